@@ -1,0 +1,93 @@
+Habrad calibration: untrimmed and trimmed zero-level error
+* ============================================================================
+* cal.sp    Whole IP, input idle, calibration from reset
+* ============================================================================
+
+.param frf=1g
+.include habrad_fixture.inc
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* Input idle. Each unit is selected in reset, then RST_N is released 2 us
+* after the supply, and each unit is read again once READY is high.
+VDBM dbm 0 -200
+VSL0 sel0_src 0 pwl(0 0 1.8u 0 1.801u {vdd} 2.4u {vdd} 2.401u 0 8.0u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0)
+VSL1 sel1_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 3.0u {vdd} 3.001u 0 8.5u 0 8.501u {vdd})
+VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
+
+.control
+save v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
++ v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
+tran 1n 9u 0 2n
+let error = v(vout) - v(vzero)
+let half = vdd / 2
+
+* Untrimmed, in reset
+meas tran untrimmed0 avg error from=1.70u to=1.80u
+meas tran untrimmed1 avg error from=2.30u to=2.40u
+meas tran untrimmed2 avg error from=2.90u to=3.00u
+
+* Calibration time
+meas tran release when v(rst_n)=half rise=1
+meas tran done when v(ready)=half rise=1
+let cal_time_us = (done - release) * 1e6
+echo "cal_time_us = $&cal_time_us"
+
+* Trimmed, after READY
+meas tran trimmed0 avg error from=7.90u to=8.00u
+meas tran trimmed1 avg error from=8.40u to=8.50u
+meas tran trimmed2 avg error from=8.90u to=9.00u
+
+* Final codes
+let code0 = 0
+let code1 = 0
+let code2 = 0
+let weight = 1
+let bit = 0
+while bit < 6
+  let level0 = v(l_t0_{$&bit})[length(time) - 1]
+  let level1 = v(l_t1_{$&bit})[length(time) - 1]
+  let level2 = v(l_t2_{$&bit})[length(time) - 1]
+  let code0 = code0 + weight * (level0 > half)
+  let code1 = code1 + weight * (level1 > half)
+  let code2 = code2 + weight * (level2 > half)
+  let weight = weight * 2
+  let bit = bit + 1
+end
+echo "code0 = $&code0"
+echo "code1 = $&code1"
+echo "code2 = $&code2"
+
+* Trim step
+* Each unit moved from code 32 with CENTRE low to its final code with
+* CENTRE high, so the LSB is the least-squares slope over the three units.
+let step0 = code0 - 31.5
+let step1 = code1 - 31.5
+let step2 = code2 - 31.5
+let lsb = ((trimmed0 - untrimmed0) * step0 + (trimmed1 - untrimmed1) * step1 + (trimmed2 - untrimmed2) * step2) / (step0^2 + step1^2 + step2^2)
+let lsb_mv = lsb * 1e3
+echo "lsb_mv = $&lsb_mv"
+let offset_of_trim = untrimmed0 / (32 * lsb)
+echo "offset_of_trim = $&offset_of_trim"
+
+* Figures
+let untrimmed0_mv = untrimmed0 * 1e3
+let untrimmed1_mv = untrimmed1 * 1e3
+let untrimmed2_mv = untrimmed2 * 1e3
+let trimmed0_mv = trimmed0 * 1e3
+let trimmed1_mv = trimmed1 * 1e3
+let trimmed2_mv = trimmed2 * 1e3
+echo "untrimmed0_mv = $&untrimmed0_mv"
+echo "untrimmed1_mv = $&untrimmed1_mv"
+echo "untrimmed2_mv = $&untrimmed2_mv"
+echo "trimmed0_mv = $&trimmed0_mv"
+echo "trimmed1_mv = $&trimmed1_mv"
+echo "trimmed2_mv = $&trimmed2_mv"
+let untrimmed_error_mv = max(abs(untrimmed0_mv), max(abs(untrimmed1_mv), abs(untrimmed2_mv)))
+let zero_error_mv = max(abs(trimmed0_mv), max(abs(trimmed1_mv), abs(trimmed2_mv)))
+echo "untrimmed_error_mv = $&untrimmed_error_mv"
+echo "zero_error_mv = $&zero_error_mv"
+.endc
+
+.end

@@ -1,0 +1,15 @@
+#!/usr/bin/env python3
+# ============================================================================
+# drift_post.py    Mid-range response change over temperature
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+# package from the project root, wherever the script is run
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from habrad import post
+
+if __name__ == "__main__":
+    sys.exit(post.main(post.drift_figures))
