@@ -17,11 +17,11 @@ VSL1 sel1_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 3.0u {vdd} 3.001u 0 8.5u 0 8.501u {v
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
-save v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
+save v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
 + v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
 tran 1n 9u 0 2n
 let error = v(vout) - v(vzero)
-let half = vdd / 2
+let half = v(vdd)[length(time) - 1] / 2
 
 * Untrimmed, in reset
 meas tran untrimmed0 avg error from=1.70u to=1.80u
@@ -49,9 +49,9 @@ while bit < 6
   let level0 = v(l_t0_{$&bit})[length(time) - 1]
   let level1 = v(l_t1_{$&bit})[length(time) - 1]
   let level2 = v(l_t2_{$&bit})[length(time) - 1]
-  let code0 = code0 + weight * (level0 > half)
-  let code1 = code1 + weight * (level1 > half)
-  let code2 = code2 + weight * (level2 > half)
+  let code0 = code0 + weight * (level0 gt half)
+  let code1 = code1 + weight * (level1 gt half)
+  let code2 = code2 + weight * (level2 gt half)
   let weight = weight * 2
   let bit = bit + 1
 end

@@ -1,0 +1,19 @@
+Detector response inflated by transient tolerances
+==================================================
+
+Cause
+-----
+The first RF transients of unit 0 (1 GHz, tt, default ngspice tolerances
+with a 20 ps step) gave a response up to 55 % above the quasi-static
+prediction from the device's own DC curve, and a 4 dB input step gave only
+3 dB of output in the middle of the range. The gate node, which is
+isolated by Cc and a 17 kohm Rb, settled at a mean 1.3 mV above VB. That is
+a rectified charge error of the integration of the nonlinear gate
+capacitance, not a circuit effect: it fell to 0.38 mV with a 5 ps step and
+to 0.04 mV with ``reltol=1e-5``.
+
+Fix
+---
+Every RF bench sets ``.options reltol=1e-5``. With it, the response agrees
+with 2 ps steps and with the quasi-static prediction within 4 %, and the
+run is no slower.
