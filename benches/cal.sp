@@ -3,14 +3,15 @@ Habrad calibration: untrimmed and trimmed zero-level error
 * cal.sp    Whole IP, input idle, calibration from reset
 * ============================================================================
 
-.param frf=1g
-.include habrad_fixture.inc
+.include habrad_ip.inc
+.include habrad_logic.inc
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 * Input idle. Each unit is selected in reset, then RST_N is released 2 us
 * after the supply, and each unit is read again once READY is high.
+VMHZ mhz 0 1000
 VDBM dbm 0 -200
 VSL0 sel0_src 0 pwl(0 0 1.8u 0 1.801u {vdd} 2.4u {vdd} 2.401u 0 8.0u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0)
 VSL1 sel1_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 3.0u {vdd} 3.001u 0 8.5u 0 8.501u {vdd})

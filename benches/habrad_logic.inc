@@ -1,44 +1,15 @@
 * ============================================================================
-* habrad_fixture.inc    Whole-IP testbench fixture with logic
+* habrad_logic.inc    Calibration logic in Icarus with its pins
 * ============================================================================
-* The deck that includes this sets frf and drives the bench nodes dbm, sel1,
-* sel0 and rst_n, and runs its own transient.
-
-.include ../ip/core.spice
-.include ../ip/habrad.spice
+* The including deck drives rst_n through the source rst_src.
 
 * ----------------------------------------------------------------------------
-* Supply, bias and reference
-* ----------------------------------------------------------------------------
-* Supply ramps in 1 us. IBIAS has a 1 Mohm shunt as a real current source.
-* VZERO comes through 1 kohm with 100 pF, as from an off-core reference.
-VSUP  vdd_src 0 pwl(0 0 1u {vdd})
-RSUP  vdd_src VDD 0.5
-CSUP  VDD 0 100p
-IBIAS VDD IBIAS pwl(0 0 1u 10u)
-RIB   VDD IBIAS 1meg
-VREF  vzero_src 0 pwl(0 0 1u 0.4)
-RREF  vzero_src VZERO 1k
-CREF  VZERO 0 100p
-
-* ----------------------------------------------------------------------------
-* RF port
-* ----------------------------------------------------------------------------
-* 50 ohm port whose available power in dBm is the voltage of node dbm.
-BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * sin(6.283185307*{frf}*time)
-RPORT port_src RFIN 50
-
-* ----------------------------------------------------------------------------
-* Clock and control pins
+* Clock and reset
 * ----------------------------------------------------------------------------
 * 10 MHz with 1 ns edges through 50 ohm, starting after the supply ramp
 VCLK clk_src 0 pulse(0 {vdd} 1.05u 1n 1n 49n 100n)
 RCLK clk_src clk 50
 CCLK clk 0 20f
-RSL1 sel1_src sel1 50
-CSL1 sel1 0 20f
-RSL0 sel0_src sel0 50
-CSL0 sel0 0 20f
 RRST rst_src rst_n 50
 CRST rst_n 0 20f
 
@@ -97,12 +68,3 @@ RT25 l_t2_5 TRIM2_5 1k
 CDEC DECISION 0 5f
 RDEC DECISION decision 100
 
-* ----------------------------------------------------------------------------
-* IP
-* ----------------------------------------------------------------------------
-XDUT RFIN VOUT VZERO IBIAS STROBE DECISION
-+ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 TRIM0_5
-+ TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 TRIM1_5
-+ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM2_5
-+ CENTRE0 CENTRE1 CENTRE2 MUX0 MUX1 MUX2 VDD 0 habrad
-CLOAD VOUT 0 5p

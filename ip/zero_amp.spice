@@ -1,0 +1,87 @@
+* ============================================================================
+* zero_amp.spice    Zero-level difference amplifier
+* ============================================================================
+*
+* VBN is the gate of an nfet_01v8 diode (W=4 L=1) carrying 10 uA. The tail
+* (2 x 10 uA) and the output sink (60 uA) mirror it at the same length.
+
+.subckt zero_amp INN INP VZERO OUT VBN VDD VSS
+XNETWORK INN INP VZERO INV NONINV OUT VSS zero_amp_network
+XOPAMP   INV NONINV OUT VBN VDD VSS zero_amp_opamp
+.ends zero_amp
+
+* ============================================================================
+* Difference network
+* ============================================================================
+*
+* Gain is Rf/(RL + Rmux + Rin) = 132.8k/(18k + 1.5k + 10k), near 4.5. FB is
+* OUT in normal use and is a separate port so that a loop bench can break the
+* feedback at OUT.
+
+.subckt zero_amp_network INN INP VZERO INV NONINV FB VSS
+
+* input resistors, 10 kohm
+XRIN_N  INN     INV     VSS  sky130_fd_pr__res_high_po  w=1.41  l=42.2
+XRIN_P  INP     NONINV  VSS  sky130_fd_pr__res_high_po  w=1.41  l=42.2
+
+* feedback resistors, 8 x 16.6 kohm
+XRF_N1  INV     FN1     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N2  FN1     FN2     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N3  FN2     FN3     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N4  FN3     FN4     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N5  FN4     FN5     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N6  FN5     FN6     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N7  FN6     FN7     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_N8  FN7     FB      VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+
+XRF_P1  NONINV  FP1     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P2  FP1     FP2     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P3  FP2     FP3     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P4  FP3     FP4     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P5  FP4     FP5     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P6  FP5     FP6     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P7  FP6     FP7     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P8  FP7     VZERO   VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+
+* Cf of 91 fF sets Rf*Cf to the detector's RL*CL (12 ns). This cancels the
+* pole that RL and CL put into the feedback factor through the mux.
+XCF_N   INV     FB      sky130_fd_pr__cap_mim_m3_1  W=6.6  L=6.6
+XCF_P   NONINV  VZERO   sky130_fd_pr__cap_mim_m3_1  W=6.6  L=6.6
+
+.ends zero_amp_network
+
+* ============================================================================
+* Two-stage Miller op-amp
+* ============================================================================
+
+.subckt zero_amp_opamp INV NONINV OUT VBN VDD VSS
+
+* input pair and mirror load
+XM1   D1    INV     TAIL  VSS  sky130_fd_pr__nfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
+XM2   D2    NONINV  TAIL  VSS  sky130_fd_pr__nfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
+XM3   D1    D1      VDD   VDD  sky130_fd_pr__pfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
+XM4   D2    D1      VDD   VDD  sky130_fd_pr__pfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
+
+* tail, 20 uA
+XM5A  TAIL  VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=4   L=1    nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
+XM5B  TAIL  VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=4   L=1    nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
+
+* output stage, 60 uA
+XM6   OUT   D2      VDD   VDD  sky130_fd_pr__pfet_01v8  W=50  L=0.3  nf=1  ad=14.5   as=14.5   pd=100.58  ps=100.58
+XM7   OUT   VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=24  L=1    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58
+
+* Miller compensation. Rz (21 kohm) is far above 1/gm6 on purpose. Its
+* left-half-plane zero sits near the output pole and holds the margin with
+* 5 pF on OUT.
+XRZ   D2    CZ      VSS  sky130_fd_pr__res_high_po  w=1.41  l=90
+XCC   CZ    OUT     sky130_fd_pr__cap_mim_m3_1  W=17.2  L=17.2
+
+* estimated wire loads
+CW1   D1      VSS  10f
+CW2   D2      VSS  10f
+CW3   TAIL    VSS  10f
+CW4   OUT     VSS  20f
+CW5   INV     VSS  5f
+CW6   NONINV  VSS  5f
+
+.ends zero_amp_opamp

@@ -1,0 +1,164 @@
+# ============================================================================
+# test_post.py    Bench post scripts on synthetic ngspice runs
+# ============================================================================
+
+import math
+import shutil
+
+import pytest
+
+from conftest import figures, run_deck, run_post
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("runs")
+    for deck in ("range_bench.cir", "detect_bench.cir", "flat_bench.cir",
+                 "drift_bench.cir", "s11_bench.cir"):
+        run_deck(deck, folder / deck.split("_")[0])
+    return folder
+
+
+def fresh(runs, bench, tmp_path, names):
+    """Copy of a run folder holding only the given raw files."""
+    folder = tmp_path / bench
+    folder.mkdir()
+    for name in names:
+        shutil.copy(runs / bench / name, folder / name)
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Range
+# ----------------------------------------------------------------------------
+
+def test_range(runs, tmp_path):
+    folder = fresh(runs, "range", tmp_path, ["range.raw"])
+    values = figures(run_post("range_post.py", folder))
+
+    # same curve and 2 dB grid as the synthetic square-law test
+    assert values["range_db"] == 32.0
+    for unit in range(3):
+        assert values[f"fullscale{unit}_dbm"] == pytest.approx(8 * unit,
+                                                               abs=1e-9)
+
+    rows = (folder / "range.csv").read_text().splitlines()
+    assert rows[0] == "dbm,unit,response,referred"
+    assert len(rows) == 1 + 28
+    dbm, unit, response, referred = rows[16].split(",")
+    assert (float(dbm), int(unit)) == (0.0, 1)
+    assert float(referred) == pytest.approx(0.0, abs=1e-6)
+    assert (folder / "range.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_range_reads_tap_nodes(runs, tmp_path):
+    # Tap nodes of 0, 8.5 and 17 dB lift units 1 and 2 by 0.5 and 1 dB, so
+    # -16 to +18 dBm spreads from +1 down to -0.9 dB and spans 34 dB
+    folder = tmp_path / "range"
+    folder.mkdir()
+    shutil.copy(runs / "range" / "range_taps.raw", folder / "range.raw")
+    assert figures(run_post("range_post.py", folder))["range_db"] == 34.0
+
+
+# ----------------------------------------------------------------------------
+# Detect, flatness and drift
+# ----------------------------------------------------------------------------
+
+def test_detect(runs, tmp_path):
+    folder = fresh(runs, "detect", tmp_path, ["detect.raw"])
+    values = figures(run_post("detect_post.py", folder, SIGNOFF_VDD="1.8"))
+    assert values["slope0"] == pytest.approx(1.00, rel=1e-9)
+    assert values["slope1"] == pytest.approx(0.92, rel=1e-9)
+    assert values["slope2"] == pytest.approx(1.05, rel=1e-9)
+
+    # furthest from 1 dB/dB, not the largest
+    assert values["slope_db_per_db"] == pytest.approx(0.92, rel=1e-9)
+
+
+def test_flat(runs, tmp_path):
+    # Unit 1 swings from 1.10 to 0.85 of its 0.1 V once its -3 mV offset
+    # is taken off
+    folder = fresh(runs, "flat", tmp_path, ["flat.raw"])
+    values = figures(run_post("flat_post.py", folder, SIGNOFF_VDD="1.8"))
+    assert values["change_db"] == pytest.approx(10 * math.log10(1.10 / 0.85),
+                                                rel=1e-9)
+
+
+def test_drift(runs, tmp_path):
+    # Unit 0 reads 1 - 0.067 at -40 C and 1 + 0.078 at 105 C
+    folder = fresh(runs, "drift", tmp_path,
+                   ["drift_m40.raw", "drift_27.raw", "drift_105.raw"])
+    values = figures(run_post("drift_post.py", folder))
+    assert values["change_db"] == pytest.approx(
+        10 * math.log10(1.078 / 0.933), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# S11
+# ----------------------------------------------------------------------------
+
+def test_s11(runs, tmp_path):
+    # 60 ohm || 1 pF: -18.89, -14.37 and -7.90 dB at 0.4, 1 and 2.5 GHz
+    folder = fresh(runs, "s11", tmp_path,
+                   ["s11_400.raw", "s11_1000.raw", "s11_2500.raw"])
+    values = figures(run_post("s11_post.py", folder))
+    assert values["s11_db"] == pytest.approx(-7.90, abs=0.02)
+    assert values["s11_worst_mhz"] == 2500.0
+
+    (folder / "s11_2500.raw").unlink()
+    values = figures(run_post("s11_post.py", folder))
+    assert values["s11_db"] == pytest.approx(-14.37, abs=0.02)
+    assert values["s11_worst_mhz"] == 1000.0
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+def failed(result, words):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert words in result.stderr
+
+
+@pytest.mark.parametrize("script", ["range_post.py", "detect_post.py",
+                                    "s11_post.py", "flat_post.py",
+                                    "drift_post.py"])
+def test_missing_raw_fails(tmp_path, script):
+    failed(run_post(script, tmp_path, SIGNOFF_VDD="1.8"), "raw")
+
+
+@pytest.mark.parametrize("bench, name, script", [
+    ("range", "range.raw", "range_post.py"),
+    ("detect", "detect.raw", "detect_post.py"),
+    ("flat", "flat.raw", "flat_post.py"),
+    ("s11", "s11_1000.raw", "s11_post.py"),
+])
+def test_truncated_raw_fails(runs, tmp_path, bench, name, script):
+    folder = fresh(runs, bench, tmp_path, [name])
+    path = folder / name
+    path.write_bytes(path.read_bytes()[:-64])
+    failed(run_post(script, folder, SIGNOFF_VDD="1.8"), "truncated")
+
+
+def test_unset_run_folder_fails(runs):
+    result = run_post("range_post.py", runs / "range", SIGNOFF_DIR="")
+    failed(result, "SIGNOFF_DIR")
+
+
+def test_unknown_supply_fails(runs, tmp_path):
+    folder = fresh(runs, "detect", tmp_path, ["detect.raw"])
+    failed(run_post("detect_post.py", folder), "SIGNOFF_VDD")
+
+
+def test_one_temperature_fails(runs, tmp_path):
+    folder = fresh(runs, "drift", tmp_path, ["drift_27.raw"])
+    failed(run_post("drift_post.py", folder), "two or more")
+
+
+def test_wrong_raw_fails(runs, tmp_path):
+    # A flatness run holds no RF-on step pair per unit for the detect bench
+    folder = tmp_path / "detect"
+    folder.mkdir()
+    shutil.copy(runs / "flat" / "flat.raw", folder / "detect.raw")
+    failed(run_post("detect_post.py", folder, SIGNOFF_VDD="1.8"), "unit")
