@@ -3,7 +3,7 @@
 * ============================================================================
 *
 * VBN is the gate of an nfet_01v8 diode (W=4 L=1) carrying 10 uA. The tail
-* (2 x 10 uA) and the output sink (60 uA) mirror it at the same length.
+* (2 x 10 uA) and the output sink (120 uA) mirror it at the same length.
 
 .subckt zero_amp INN INP VZERO OUT VBN VDD VSS
 XNETWORK INN INP VZERO INV NONINV OUT VSS zero_amp_network
@@ -66,9 +66,11 @@ XM4   D2    D1      VDD   VDD  sky130_fd_pr__pfet_01v8  W=40  L=1    nf=1  ad=11
 XM5A  TAIL  VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=4   L=1    nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
 XM5B  TAIL  VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=4   L=1    nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
 
-* output stage, 60 uA
-XM6   OUT   D2      VDD   VDD  sky130_fd_pr__pfet_01v8  W=50  L=0.3  nf=1  ad=14.5   as=14.5   pd=100.58  ps=100.58
-XM7   OUT   VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=24  L=1    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58
+* output stage, 120 uA
+* The sink sets the falling slew into 5 pF, 24 V/us, so a unit change
+* through the mux settles within 200 ns from full scale.
+XM6   OUT   D2      VDD   VDD  sky130_fd_pr__pfet_01v8  W=100 L=0.3  nf=1  ad=29     as=29     pd=200.58  ps=200.58
+XM7   OUT   VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=48  L=1    nf=1  ad=13.92  as=13.92  pd=96.58   ps=96.58
 
 * Miller compensation. Rz (21 kohm) is far above 1/gm6 on purpose. Its
 * left-half-plane zero sits near the output pole and holds the margin with
