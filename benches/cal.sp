@@ -9,12 +9,14 @@ Habrad calibration: untrimmed and trimmed zero-level error
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* Input idle. Each unit is selected in reset, then RST_N is released 2 us
-* after the supply, and each unit is read again once READY is high.
+* Input idle. Each unit is selected in turn late in reset, once VB has
+* charged its 23 pF (1.4 us after the supply at ss_cold). RST_N is released
+* 2 us after the supply, and each unit is read again once READY is high.
 VMHZ mhz 0 1000
+VCAR carrier 0 sin(0 1 1g)
 VDBM dbm 0 -200
-VSL0 sel0_src 0 pwl(0 0 1.8u 0 1.801u {vdd} 2.4u {vdd} 2.401u 0 8.0u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0)
-VSL1 sel1_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 3.0u {vdd} 3.001u 0 8.5u 0 8.501u {vdd})
+VSL0 sel0_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.7u {vdd} 2.701u 0 8.0u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0)
+VSL1 sel1_src 0 pwl(0 0 2.7u 0 2.701u {vdd} 3.0u {vdd} 3.001u 0 8.5u 0 8.501u {vdd})
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
@@ -25,8 +27,8 @@ let error = v(vout) - v(vzero)
 let half = v(vdd)[length(time) - 1] / 2
 
 * Untrimmed, in reset
-meas tran untrimmed0 avg error from=1.70u to=1.80u
-meas tran untrimmed1 avg error from=2.30u to=2.40u
+meas tran untrimmed0 avg error from=2.30u to=2.40u
+meas tran untrimmed1 avg error from=2.60u to=2.70u
 meas tran untrimmed2 avg error from=2.90u to=3.00u
 
 * Calibration time

@@ -1,7 +1,7 @@
 * ============================================================================
 * habrad_ip.inc    Habrad IP with supply, bias, reference and RF port
 * ============================================================================
-* The including deck drives the bench nodes dbm and mhz, the sources
+* The including deck drives the bench nodes dbm, mhz and carrier, the sources
 * sel1_src and sel0_src, and the IP's digital pins.
 
 .include ../ip/core.spice
@@ -25,9 +25,11 @@ CREF  VZERO 0 100p
 * ----------------------------------------------------------------------------
 * RF port
 * ----------------------------------------------------------------------------
-* 50 ohm port whose available power in dBm is the voltage of node dbm, at
-* the frequency in MHz given by node mhz.
-BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * sin(6.283185307e6*v(mhz)*time)
+* 50 ohm port whose available power in dBm is the voltage of node dbm. The
+* deck gives a unit sine on node carrier. Node mhz only labels the
+* frequency for the post script, because a phase of f(t)*t would sweep
+* thousands of cycles through each frequency step.
+BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * v(carrier)
 RPORT port_src RFIN 50
 
 * ----------------------------------------------------------------------------

@@ -33,12 +33,18 @@ MODEL_STEP_DB  = 0.5
 LEVEL_TIME     = 100e-9              # s a level
 WINDOW         = 40e-9               # s, read at the end of each level
 MAX_STEP       = 50e-12              # s
+NUDGE          = 1e-6                # A into VB, for the gate sensitivity
 CODE_MID       = 32
 GAIN_NOMINAL   = 4.5
 RL_NOMINAL     = 18e3                # ohm, detector load
 CL_NOMINAL     = 0.67e-12            # F
 VZERO          = 0.4                 # V
 COMPARATOR     = 3e-3                # V, comparator offset in the residual
+
+# At reltol=1e-5 the excited gate picks up a false rectified shift that
+# grows as the time step shrinks (2 ps steps read 4 % high at -10 dBm, 50 ps
+# steps 0.3 %). Steps are therefore capped at 50 ps, not forced smaller, and
+# what remains of the shift is measured and taken out of each reading.
 
 # Agreement window: a unit's 2 dB point counts when its transistor response
 # (VOUT-VZERO) is at least 10 mV and VOUT is at most 1.4 V, the top of the
@@ -55,7 +61,7 @@ FAULTS = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|"
     r"timestep too small|no such command|is not a valid .* line|"
     r"^\s*undefined parameter|unable to open|too (few|many) parameters|"
-    r"transient op finished|could not find a valid modelname",
+    r"transient op|could not find a valid modelname",
     re.IGNORECASE | re.MULTILINE)
 
 
@@ -173,6 +179,13 @@ def composite_range(model):
     return fit.conformance(dbm, referred, band=1.0).range_db
 
 
+def worse_sign(ranges):
+    """Residual sign that leaves the shorter range, '+' on a tie."""
+    if set(ranges) != {"+", "-"}:
+        raise BenchError("a range is needed for each sign of the residual")
+    return "-" if ranges["-"] < ranges["+"] else "+"
+
+
 # ----------------------------------------------------------------------------
 # Run folder and tools
 # ----------------------------------------------------------------------------
@@ -205,11 +218,9 @@ def existing(name):
 def run(command, folder, log):
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True,
-                                text=True, timeout=1200)
+                                text=True)
     except FileNotFoundError:
         raise BenchError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(command)} ran past 20 minutes") from None
     text = result.stdout + result.stderr
     (folder / log).write_text(text)
     if result.returncode != 0:
@@ -324,9 +335,13 @@ def transistor_deck(header, netlist, amplified, vdd):
         "* Supply, bias and port",
         "* " + "-" * 76,
         "VSUP  VDD 0 {vdd}",
+        "* 1 Mohm shunt as in the whole-IP fixture",
         "IBIAS VDD IBIAS 10u",
         "RIB   VDD IBIAS 1meg",
         "XBIAS IBIAS VB VBN VBP VDD 0 bias",
+        "",
+        "* Nudges VB in one operating point, for the gate sensitivity",
+        "IVB   0 VB 0",
         "",
         "* 50 ohm port whose available power in dBm is the voltage of dbm",
         "BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * "
@@ -395,7 +410,7 @@ def transistor_deck(header, netlist, amplified, vdd):
     dc = " ".join(dc_vectors(amplified))
     lines += [
         "* " + "-" * 76,
-        "* Trim steps at DC, then the RF staircase",
+        "* Trim steps and gate sensitivity at DC, then the RF staircase",
         "* " + "-" * 76,
         ".control",
         "set wr_singlescale",
@@ -407,8 +422,13 @@ def transistor_deck(header, netlist, amplified, vdd):
         lines += code(0, value) + ["op", f"wrdata dc_{value}.txt {dc}"]
     if amplified:
         lines.append("alter VS0_0 dc = 0")
-        for value in (CODE_MID - 1, CODE_MID + 1):
+        for value in (CODE_MID - 1, CODE_MID + 1, CODE_MID):
             lines += code(0, value) + ["op", f"wrdata open_{value}.txt {dc}"]
+    else:
+        lines += code(0, CODE_MID)
+    lines += [f"alter IVB dc = {NUDGE:g}", "op", f"wrdata nudge.txt {dc}",
+              "alter IVB dc = 0"]
+    if amplified:
         lines.append(f"alter VS0_0 dc = {vdd:g}")
     lines += code(0, CODE_MID)
     saved = " ".join(tran_vectors(amplified))
@@ -424,7 +444,9 @@ def transistor_deck(header, netlist, amplified, vdd):
 
 
 def dc_vectors(amplified):
-    names = [f"v({side}{unit})" for unit in UNITS for side in ("outp", "outn")]
+    names = ["v(vb)"]
+    names += [f"v({side}{unit})" for unit in UNITS
+              for side in ("outp", "outn")]
     if amplified:
         names += [f"v({node}{unit})" for unit in UNITS
                   for node in ("vout", "vzero")]
@@ -436,53 +458,70 @@ def tran_vectors(amplified):
         names = [f"v({node}{unit})" for unit in UNITS
                  for node in ("vout", "vzero")]
     else:
-        names = dc_vectors(False)
+        names = dc_vectors(False)[1:]
     names += [f"v(xcore.xd{unit}.g1)" for unit in UNITS]
     return ["v(dbm)"] + names + ["v(vb)"]
 
 
-def response(columns, unit, amplified):
+def response(point, unit, amplified):
     if amplified:
-        return columns[f"v(vout{unit})"] - columns[f"v(vzero{unit})"]
-    return GAIN_NOMINAL * (columns[f"v(outp{unit})"]
-                           - columns[f"v(outn{unit})"])
+        return point[f"v(vout{unit})"] - point[f"v(vzero{unit})"]
+    return GAIN_NOMINAL * (point[f"v(outp{unit})"] - point[f"v(outn{unit})"])
 
 
 def characterise(folder, amplified):
     """Idle response, trim step, gain and staircase readings of the units."""
     names = dc_vectors(amplified)
-    dc = {value: read_table(folder / f"dc_{value}.txt", names, rows=1)
+
+    def point(name):
+        columns = read_table(folder / f"{name}.txt", names, rows=1)
+        return {key: float(value[0]) for key, value in columns.items()}
+
+    dc = {value: point(f"dc_{value}")
           for value in (CODE_MID - 1, CODE_MID, CODE_MID + 1)}
-    idle = {unit: float(response(dc[CODE_MID], unit, amplified)[0])
-            for unit in UNITS}
-    lsb = float(response(dc[CODE_MID + 1], 0, amplified)[0]
-                - response(dc[CODE_MID - 1], 0, amplified)[0]) / 2
+    idle = {unit: response(dc[CODE_MID], unit, amplified) for unit in UNITS}
+    lsb = (response(dc[CODE_MID + 1], 0, amplified)
+           - response(dc[CODE_MID - 1], 0, amplified)) / 2
+    if not lsb > 0:
+        raise BenchError(f"the trim step is {lsb:.4g} V, not positive")
+
+    # Unit 0 with its mux off gives the unloaded trim step, so the gain
+    # includes the source resistance. The stand-in load has the nominal gain.
     if amplified:
-        # Unit 0 with its mux off gives the unloaded trim step, so the gain
-        # includes the source resistance.
-        opened = {value: read_table(folder / f"open_{value}.txt", names,
-                                    rows=1)
-                  for value in (CODE_MID - 1, CODE_MID + 1)}
-        step = float(np.diff([opened[value]["v(outp0)"][0]
-                              - opened[value]["v(outn0)"][0]
-                              for value in (CODE_MID - 1, CODE_MID + 1)])[0])
+        opened = {value: point(f"open_{value}")
+                  for value in (CODE_MID - 1, CODE_MID, CODE_MID + 1)}
+        step = ((opened[CODE_MID + 1]["v(outp0)"]
+                 - opened[CODE_MID + 1]["v(outn0)"])
+                - (opened[CODE_MID - 1]["v(outp0)"]
+                   - opened[CODE_MID - 1]["v(outn0)"]))
         if not step > 0:
             raise BenchError(f"the unloaded trim step is {step:.4g} V, not "
                              "positive")
         gain = 2 * lsb / step
-        common = float(opened[CODE_MID + 1]["v(outp0)"][0])
+        reference = opened[CODE_MID]
     else:
         gain = GAIN_NOMINAL
-        common = float(dc[CODE_MID]["v(outp0)"][0])
-    if not lsb > 0:
-        raise BenchError(f"the trim step is {lsb:.4g} V, not positive")
+        reference = dc[CODE_MID]
+    common = reference["v(outp0)"]
+
+    # VOUT per volt of gate shift on the excited device alone, from the fall
+    # of OUTN when VB is nudged
+    nudged = point("nudge")
+    rise = nudged["v(vb)"] - reference["v(vb)"]
+    if not rise > 0:
+        raise BenchError(f"the VB nudge moved VB by {rise:.4g} V")
+    sensitivity = gain * (reference["v(outn0)"] - nudged["v(outn0)"]) / rise
+    if not sensitivity > 0:
+        raise BenchError(f"the gate sensitivity is {sensitivity:.4g}, not "
+                         "positive")
 
     saved = tran_vectors(amplified)
     columns = read_table(folder / "tran.txt", ["time"] + saved)
     time = columns["time"]
-    if time.size < 100 or np.any(np.diff(time) < 0):
+    if time.size < 100 or np.any(np.diff(time) <= 0):
         raise BenchError("tran.txt holds no rising time scale")
-    readings, shifts = {}, {}
+    waves = {unit: response(columns, unit, amplified) for unit in UNITS}
+    raw, readings, shifts = {}, {}, {}
     for index, dbm in enumerate(levels(STEP_DB)):
         end = (index + 1) * LEVEL_TIME
         start = end - WINDOW
@@ -492,12 +531,19 @@ def characterise(folder, amplified):
                              f"{dbm:g} dBm is due")
         bias = window_mean(time, columns["v(vb)"], start, end)
         for unit in UNITS:
-            readings[(unit, dbm)] = window_mean(
-                time, response(columns, unit, amplified), start, end)
+            key = (unit, dbm)
+            raw[key] = window_mean(time, waves[unit], start, end)
             gate = window_mean(time, columns[f"v(xcore.xd{unit}.g1)"], start,
                                end)
-            shifts[(unit, dbm)] = gate - bias
+
+            # Through the linear Rb the mean gate voltage equals VB once
+            # settled. What is left is the false rectified shift of the
+            # integration and the tail of the 50 ns gate coupling, both
+            # removed to first order.
+            shifts[key] = gate - bias
+            readings[key] = raw[key] - sensitivity * shifts[key]
     return {"idle": idle, "lsb": lsb, "gain": gain, "common": common,
+            "gate_sensitivity": sensitivity, "raw": raw,
             "readings": readings, "shifts": shifts}
 
 
@@ -588,7 +634,8 @@ def write_parameters(path, corner, values, measured, signs):
         ("offset_residual",   f"{values['residual']:.6g}",      "V"),
         ("residual_sign",     signs,                            ""),
         ("fit_error_db",      f"{values['fit_error_db']:.4g}",  "dB"),
-        ("gate_shift_max",    f"{values['gate_shift']:.4g}",    "V"),
+        ("gate_sensitivity",  f"{measured['gate_sensitivity']:.6g}", "V/V"),
+        ("correction_db",     f"{values['correction_db']:.4g}", "dB"),
         ("agreement_db",      f"{values['agreement_db']:.4g}",  "dB"),
         ("range_db",          f"{values['range_db']:.4g}",      "dB"),
     ]
@@ -644,11 +691,13 @@ def bench():
     values["agreement_db"] = agreement_db(measured["readings"], model["a"])
     ranges = {"+": composite_range(model["p"]),
               "-": composite_range(model["n"])}
-    sign = min(ranges, key=lambda key: (ranges[key], key))
+    sign = worse_sign(ranges)
     values["range_db"] = ranges[sign]
     values["residual"] = float(f"{sign}1") * residual
-    values["gate_shift"] = max(abs(shift) for shift in
-                               measured["shifts"].values())
+    values["correction_db"] = max(
+        abs(10 * math.log10(value / measured["raw"][key]))
+        for key, value in measured["readings"].items()
+        if FLOOR <= value <= CEILING)
     write_parameters(folder / "model_params.txt", corner, values, measured,
                      f"{sign} (range {ranges['+']:g} dB with +, "
                      f"{ranges['-']:g} dB with -)")
@@ -657,15 +706,16 @@ def bench():
 
 
 def write_levels(path, measured, model):
-    lines = [f"{'unit':>4}  {'dbm':>6}  {'transistor_v':>13}  "
-             f"{'model_v':>13}  {'error_db':>9}  {'gate_shift_v':>13}"]
+    lines = [f"{'unit':>4}  {'dbm':>6}  {'raw_v':>12}  {'gate_shift_v':>12}  "
+             f"{'transistor_v':>12}  {'model_v':>12}  {'error_db':>8}"]
     for (unit, dbm), value in sorted(measured["readings"].items()):
         estimate = model[(unit, round(dbm, 6))]
         error = 10 * math.log10(estimate / value) \
             if value > 0 and estimate > 0 else float("nan")
-        lines.append(f"{unit:>4}  {dbm:>6g}  {value:>13.6g}  "
-                     f"{estimate:>13.6g}  {error:>9.4f}  "
-                     f"{measured['shifts'][(unit, dbm)]:>13.4g}")
+        lines.append(f"{unit:>4}  {dbm:>6g}  "
+                     f"{measured['raw'][(unit, dbm)]:>12.6g}  "
+                     f"{measured['shifts'][(unit, dbm)]:>12.4g}  "
+                     f"{value:>12.6g}  {estimate:>12.6g}  {error:>8.4f}")
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -13,6 +13,7 @@ Habrad supply current, calibrated, mid-range input
 * Input idle through calibration, then -6 dBm at 1 GHz on unit 1 for
 * 300 ns. The current into VDD is averaged over the last 150 ns.
 VMHZ mhz 0 1000
+VCAR carrier 0 sin(0 1 1g)
 VDBM dbm 0 pwl(0 -200 7.5u -200 7.501u -6 7.8u -6)
 VSL0 sel0_src 0 {vdd}
 VSL1 sel1_src 0 0

@@ -97,13 +97,22 @@ def test_fit_needs_points():
 # Figures
 # ----------------------------------------------------------------------------
 
-def test_agreement_takes_the_window():
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_agreement_takes_the_window(first, second):
     transistor = {(0, -20.0): 0.05, (0, -10.0): 0.5, (1, -30.0): 0.002,
                   (2, 12.0): 1.3}
-    model = {(0, -20.0): 0.05 * 10 ** 0.02, (0, -10.0): 0.5 / 10 ** 0.03,
+    model = {(0, -20.0): 0.05 * 10 ** (first / 10),
+             (0, -10.0): 0.5 / 10 ** (second / 10),
              (1, -30.0): 0.02, (2, 12.0): 0.1}
     # the last two lie below the floor and above the ceiling
     assert bench.agreement_db(transistor, model) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("plus, minus, sign", [(36.0, 33.5, "-"),
+                                               (33.5, 36.0, "+"),
+                                               (35.0, 35.0, "+")])
+def test_worse_sign(plus, minus, sign):
+    assert bench.worse_sign({"+": plus, "-": minus}) == sign
 
 
 def test_agreement_fails_without_model_point():
@@ -122,6 +131,35 @@ def test_composite_range_of_square_law():
             watts = 1e-3 * 10 ** ((dbm - bench.TAP_DB[unit]) / 10)
             model[(unit, dbm)] = min(max(1000 * watts, floor), clip)
     assert bench.composite_range(model) == 29.0
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_transistor_deck(tmp_path):
+    deck = bench.transistor_deck(tmp_path / "header.spice",
+                                 tmp_path / "cells.spice", True, 1.62)
+    assert f'.include "{tmp_path / "header.spice"}"' in deck
+    assert f'.include "{ROOT / "ip" / "core.spice"}"' in deck
+    assert ".options reltol=1e-5" in deck
+    assert deck.count(" zero_amp") == 3
+
+    # 27 levels of 100 ns, the last at +12 dBm
+    staircase = bench.staircase().split()
+    assert len(bench.levels(bench.STEP_DB)) == 27
+    assert staircase[-2:] == ["2.6005e-06", "12"]
+
+    # code 32 on every unit, 31 and 33 on unit 0 alone
+    assert "VT1_5 T1_5 0 1.62" in deck and "VT1_0 T1_0 0 0" in deck
+    assert deck.count("alter VT0_5 dc = 0\n") == 2
+
+
+def test_stand_in_load(tmp_path):
+    deck = bench.transistor_deck(tmp_path / "header.spice",
+                                 tmp_path / "cells.spice", False, 1.8)
+    assert "\nXAMP" not in deck and "\nXMUX" not in deck
+    assert deck.count(" CM 130k") == 6
 
 
 # ----------------------------------------------------------------------------
