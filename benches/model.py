@@ -610,7 +610,7 @@ def model_readings(folder, sets, gain):
 
 
 # ----------------------------------------------------------------------------
-# Parameter file
+# Run records
 # ----------------------------------------------------------------------------
 
 def write_parameters(path, corner, values, measured, signs):
@@ -643,6 +643,20 @@ def write_parameters(path, corner, values, measured, signs):
     text = "".join(f"{name:<{width}}  {value:<14} {unit}".rstrip() + "\n"
                    for name, value, unit in rows)
     path.write_text(text)
+
+
+def write_levels(path, measured, model):
+    lines = [f"{'unit':>4}  {'dbm':>6}  {'raw_v':>12}  {'gate_shift_v':>12}  "
+             f"{'transistor_v':>12}  {'model_v':>12}  {'error_db':>8}"]
+    for (unit, dbm), value in sorted(measured["readings"].items()):
+        estimate = model[(unit, round(dbm, 6))]
+        error = 10 * math.log10(estimate / value) \
+            if value > 0 and estimate > 0 else float("nan")
+        lines.append(f"{unit:>4}  {dbm:>6g}  "
+                     f"{measured['raw'][(unit, dbm)]:>12.6g}  "
+                     f"{measured['shifts'][(unit, dbm)]:>12.4g}  "
+                     f"{value:>12.6g}  {estimate:>12.6g}  {error:>8.4f}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -693,7 +707,7 @@ def bench():
               "-": composite_range(model["n"])}
     sign = worse_sign(ranges)
     values["range_db"] = ranges[sign]
-    values["residual"] = float(f"{sign}1") * residual
+    values["residual"] = residual if sign == "+" else -residual
     values["correction_db"] = max(
         abs(10 * math.log10(value / measured["raw"][key]))
         for key, value in measured["readings"].items()
@@ -703,20 +717,6 @@ def bench():
                      f"{ranges['-']:g} dB with -)")
     write_levels(folder / "model_levels.txt", measured, model["a"])
     return values
-
-
-def write_levels(path, measured, model):
-    lines = [f"{'unit':>4}  {'dbm':>6}  {'raw_v':>12}  {'gate_shift_v':>12}  "
-             f"{'transistor_v':>12}  {'model_v':>12}  {'error_db':>8}"]
-    for (unit, dbm), value in sorted(measured["readings"].items()):
-        estimate = model[(unit, round(dbm, 6))]
-        error = 10 * math.log10(estimate / value) \
-            if value > 0 and estimate > 0 else float("nan")
-        lines.append(f"{unit:>4}  {dbm:>6g}  "
-                     f"{measured['raw'][(unit, dbm)]:>12.6g}  "
-                     f"{measured['shifts'][(unit, dbm)]:>12.4g}  "
-                     f"{value:>12.6g}  {estimate:>12.6g}  {error:>8.4f}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def main():

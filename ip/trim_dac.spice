@@ -5,13 +5,15 @@
 .subckt trim_dac OUTP OUTN D0 D1 D2 D3 D4 D5 CENTRE VBP VDD VSS
 
 * Unit reference
-* About 3.5 uA copied from VBP is pulled out of a bank of 128 unit fingers,
-* so VBPD sets 27 nA a unit. A bank of its own keeps 3 pF of unit gates
-* off VBP, and the bank current slews VBPD within a microsecond at power-up.
+* About 3.5 uA copied from VBP is pulled out of a bank of 80 unit fingers,
+* so VBPD sets 44 nA a unit. The half-range (32 LSB, near 180 mV at ss_cold)
+* then holds four sigma of the untrimmed offset at ss_cold, where 10 seeds
+* gave 38 mV. A bank of its own keeps the unit gates off VBP, and the bank
+* current slews VBPD within a microsecond at power-up.
 XMR1 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR3 VBPD VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=2 nf=128 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XMR4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=80 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Binary slices
 * A slice of weight n has n unit fingers of 1/2, so the finger geometry is
@@ -39,7 +41,7 @@ CW3 VBPD VSS 20f
 * ----------------------------------------------------------------------------
 * One slice
 * ----------------------------------------------------------------------------
-* n unit fingers of 1/2 at the bank's VGS, one LSB near 4.4 mV at VOUT
+* n unit fingers of 1/2 at the bank's VGS, one LSB near 7 mV at VOUT
 * through 18 kohm and the gain of 4.5.
 .subckt trim_dac_slice OUTP OUTN D VBPD VDD VSS n=1 l=2
 

@@ -27,7 +27,7 @@ amplifier input level.
 Fix
 ---
 
-Not made yet. The pair needs a device that conducts from about 0.8 to
-1.3 V at ss and -40 C, for example a low-threshold PMOS
-(sky130_fd_pr__pfet_01v8_lvt) in place of the pfet_01v8, or a higher
-amplifier input level. The model bench at ss and -40 C is the case to rerun.
+Both devices of each pair are now low threshold (nfet_01v8_lvt 4/0.15 and
+pfet_01v8_lvt 8/0.35). A DC sweep of one pair at ss, 1.62 V and -40 C gave
+at most 4.7 kohm from 0.6 to 1.4 V, against 300 to 485 kohm at 0.8 to
+0.9 V with the standard devices.
