@@ -42,9 +42,11 @@ VZERO          = 0.4                 # V
 COMPARATOR     = 3e-3                # V, comparator offset in the residual
 
 # At reltol=1e-5 the excited gate picks up a false rectified shift that
-# grows as the time step shrinks (2 ps steps read 4 % high at -10 dBm, 50 ps
+# grows as the time step shrinks (2 ps steps read 5 % high at -10 dBm, 50 ps
 # steps 0.3 %). Steps are therefore capped at 50 ps, not forced smaller, and
 # what remains of the shift is measured and taken out of each reading.
+# Levels last 100 ns to keep the run near three minutes. At tt they read
+# within 0.07 dB of 300 ns levels run at reltol=1e-6.
 
 # Agreement window: a unit's 2 dB point counts when its transistor response
 # (VOUT-VZERO) is at least 10 mV and VOUT is at most 1.4 V, the top of the

@@ -29,5 +29,8 @@ Fix
 
 Both devices of each pair are now low threshold (nfet_01v8_lvt 4/0.15 and
 pfet_01v8_lvt 8/0.35). A DC sweep of one pair at ss, 1.62 V and -40 C gave
-at most 4.7 kohm from 0.6 to 1.4 V, against 300 to 485 kohm at 0.8 to
-0.9 V with the standard devices.
+at most 4.7 kohm from 0.6 to 1.4 V, against 300 to 485 kohm at 0.8 to 0.9 V
+with the standard devices. With these pairs the model bench gave
+agreement_db = 0.022 and range_db = 37.0 at ss_cold, 0.017 dB and 35.5 dB at
+tt, and 0.021 dB and 34.0 dB at ff_hot, and unit 0 rose without a stall to
+0.99 V at -8 dBm at ss_cold.
