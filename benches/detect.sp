@@ -12,13 +12,14 @@ Habrad main function: calibrated slope of each unit at 1 GHz
 * ----------------------------------------------------------------------------
 * Input idle through calibration. After READY each unit is read 4 dB below
 * and 4 dB above its mid-range, 300 ns a level. Mid-range is the middle of
-* a unit's span within the error band in the range run at tt (unit 0 from
-* -36 to -4 dBm), so -20, -12 and -4 dBm.
+* the span where a unit's reading is both well above the trim residual
+* (LSB/2, near 3.5 mV) and below compression at ss_cold: -14, -6 and
+* +2 dBm.
 VMHZ mhz 0 1000
 VCAR carrier 0 sin(0 1 1g)
-VDBM dbm 0 pwl(0 -200 7.5u -200 7.501u -24 7.8u -24 7.801u -16
-+              8.1u -16 8.101u -16 8.4u -16 8.401u -8
-+              8.7u -8 8.701u -8 9.0u -8 9.001u 0 9.3u 0)
+VDBM dbm 0 pwl(0 -200 7.5u -200 7.501u -18 7.8u -18 7.801u -10
++              8.1u -10 8.101u -10 8.4u -10 8.401u -2
++              8.7u -2 8.701u -2 9.0u -2 9.001u 6 9.3u 6)
 VSL0 sel0_src 0 pwl(0 0 8.1u 0 8.101u {vdd} 8.7u {vdd} 8.701u 0)
 VSL1 sel1_src 0 pwl(0 0 8.7u 0 8.701u {vdd})
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})

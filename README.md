@@ -74,7 +74,7 @@ The IP pins are listed in the table below. The pad is outside the core.
 `signoff/pending` lists every row, cell and fault of the specification
 that is not met or not built yet, with its reason, and CI prints it. In
 short: the core is not drawn, so S11 and every other row are judged on the
-schematic; the four planted faults and the datasheet are not finished; the crossings beyond the three corners have
+schematic; the planted layout fault and the datasheet are not built; the crossings beyond the three corners have
 not been run for every block; and the two stretch rows for the untrimmed
 error and the temperature drift are unmet.
 
