@@ -14,7 +14,8 @@ XOPAMP   INV NONINV OUT VBN VDD VSS zero_amp_opamp
 * Difference network
 * ============================================================================
 *
-* Gain is Rf/(RL + Rmux + Rin) = 132.8k/(18k + 1.5k + 10k), near 4.5. FB is
+* Gain is Rf/(RL + Rmux + Rin) = 132.8k/(18k + 1k + 10k), near 4.5, with
+* the low-threshold mux near 1 kohm at tt. FB is
 * OUT in normal use and is a separate port so that a loop bench can break the
 * feedback at OUT.
 

@@ -29,7 +29,9 @@ from one run: `bash .ci/run` on a clean clone of commit aa1d861, which runs
 `signoff run signoff/habrad.toml` at tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low),
 with seeds 1 to 10 for the mismatch rows. That run ended with spec 16 of 16
-items passed. The commit that added this table changed only documents.
+items passed. The commit that added this table changed only documents, and
+a repeat of the same run on that commit (20fc70e) gave the same figures,
+line for line in signoff's values table.
 Every whole-IP figure is the circuit with the calibration logic running in
 Icarus through d_cosim. The table gives the value at tt and the worst over
 the corners and seeds.
