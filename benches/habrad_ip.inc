@@ -4,7 +4,6 @@
 * The including deck drives the bench nodes dbm, mhz and carrier, the sources
 * sel1_src and sel0_src, and the IP's digital pins.
 
-.include ../ip/core.spice
 .include ../ip/habrad.spice
 
 * ----------------------------------------------------------------------------

@@ -3,7 +3,6 @@ Habrad zero-level amplifier loop gain with the detector in the loop
 * loop.sp    Tian probe at OUT, core and trim DACs on the mux
 * ============================================================================
 
-.include ../ip/core.spice
 .include ../ip/zero_amp.spice
 
 * ----------------------------------------------------------------------------

@@ -319,15 +319,11 @@ def bits(code):
 
 
 def transistor_deck(header, netlist, amplified, vdd):
-    core = ROOT / "ip" / "core.spice"
-    if not core.is_file():
-        raise BenchError(f"no core schematic at {core}")
     stop = len(levels(STEP_DB)) * LEVEL_TIME
     lines = [
         "Habrad detector unit characterisation",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{core}"',
         "",
         "* Tighter than the default, because looser tolerances give the",
         "* excited gate a false rectified bias shift. KLU is faster here.",

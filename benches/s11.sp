@@ -3,7 +3,6 @@ Habrad input return loss from 0.4 to 2.5 GHz
 * s11.sp    Core with trim DACs and mux behind a 50 ohm port
 * ============================================================================
 
-.include ../ip/core.spice
 .param frf=1g sel=0
 
 * ----------------------------------------------------------------------------
@@ -26,13 +25,24 @@ VHI  HI 0 {vdd}
 XDAC0 OUTP0 OUTN0 0 0 0 0 0 HI 0 VBP VDD 0 trim_dac
 XDAC1 OUTP1 OUTN1 0 0 0 0 0 HI 0 VBP VDD 0 trim_dac
 XDAC2 OUTP2 OUTN2 0 0 0 0 0 HI 0 VBP VDD 0 trim_dac
-VS0 S0 0 {(sel == 0) * vdd}
-VS1 S1 0 {(sel == 1) * vdd}
-VS2 S2 0 {(sel == 2) * vdd}
+
+* Selects through 1 kohm, the drive of a small standard cell
+VS0 S0_SRC 0 {(sel == 0) * vdd}
+VS1 S1_SRC 0 {(sel == 1) * vdd}
+VS2 S2_SRC 0 {(sel == 2) * vdd}
+RS0 S0_SRC S0 1k
+RS1 S1_SRC S1 1k
+RS2 S2_SRC S2 1k
 XMUX OUTN0 OUTP0 OUTN1 OUTP1 OUTN2 OUTP2 S0 S1 S2 SELN SELP VDD 0 mux
-* zero_amp input resistance in place of the amplifier, a lumped load
-RLN SELN VB 100k
-RLP SELP VB 100k
+
+* ----------------------------------------------------------------------------
+* Zero-level amplifier with its reference and load
+* ----------------------------------------------------------------------------
+VREF  VZERO_SRC 0 0.4
+RREF  VZERO_SRC VZERO 1k
+CREF  VZERO 0 100p
+XAMP  SELN SELP VZERO VOUT VBN VDD 0 zero_amp
+CLOAD VOUT 0 5p
 
 * ----------------------------------------------------------------------------
 * One transient a frequency and selection

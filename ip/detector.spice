@@ -20,8 +20,9 @@ XCC IN G1 sky130_fd_pr__cap_mim_m3_1 W=38.5 L=38.5
 XRB1 VB G1 VSS sky130_fd_pr__res_high_po w=1.41 l=72
 XRB2 VB G2 VSS sky130_fd_pr__res_high_po w=1.41 l=72
 * The replica gate gets the same RC to ground, so noise on VB reaches both
-* gates alike.
-XCR G2 VSS sky130_fd_pr__cap_mim_m3_1 W=38.5 L=38.5
+* gates alike. Both gates sit on the bottom plate, because LVS takes a
+* MIM's top plate first, so the replica is written with VSS first.
+XCR VSS G2 sky130_fd_pr__cap_mim_m3_1 W=38.5 L=38.5
 
 * Loads and averaging
 * RL near 18 kohm gives IRL near 0.45 V at 25 uA. CL near 0.67 pF makes
