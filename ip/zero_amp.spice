@@ -58,10 +58,13 @@ XCF_P   NONINV  VZERO   sky130_fd_pr__cap_mim_m3_1  W=6.6  L=6.6
 .subckt zero_amp_opamp INV NONINV OUT VBN VDD VSS
 
 * input pair and mirror load
+* The loads are low threshold because the input common mode reaches 1.15 V
+* at 1.62 V with ss devices at -40 C and low resistors, where a standard
+* pfet_01v8 diode drops 1.18 V and left the pair with 30 mV of VDS.
 XM1   D1    INV     TAIL  VSS  sky130_fd_pr__nfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
 XM2   D2    NONINV  TAIL  VSS  sky130_fd_pr__nfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
-XM3   D1    D1      VDD   VDD  sky130_fd_pr__pfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
-XM4   D2    D1      VDD   VDD  sky130_fd_pr__pfet_01v8  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
+XM3   D1    D1      VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
+XM4   D2    D1      VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  W=40  L=1    nf=1  ad=11.6   as=11.6   pd=80.58   ps=80.58
 
 * tail, 20 uA
 XM5A  TAIL  VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=4   L=1    nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -69,8 +72,11 @@ XM5B  TAIL  VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=4   L=1    nf=1  ad=1.
 
 * output stage, 120 uA
 * The sink sets the falling slew into 5 pF, 24 V/us, so a unit change
-* through the mux settles within 200 ns from full scale.
-XM6   OUT   D2      VDD   VDD  sky130_fd_pr__pfet_01v8  W=100 L=0.3  nf=1  ad=29     as=29     pd=200.58  ps=200.58
+* through the mux settles within 200 ns from full scale. M6 is the loads'
+* device type at twice their current density, and L=0.7 keeps its gate
+* load on D2 small. A short lvt M6 (L=0.35) tracked the loads so poorly
+* at ff and 105 C that M4 went into triode.
+XM6   OUT   D2      VDD   VDD  sky130_fd_pr__pfet_01v8_lvt  W=160 L=0.7  nf=1  ad=46.4   as=46.4   pd=320.58  ps=320.58
 XM7   OUT   VBN     VSS   VSS  sky130_fd_pr__nfet_01v8  W=48  L=1    nf=1  ad=13.92  as=13.92  pd=96.58   ps=96.58
 
 * Miller compensation. Rz (21 kohm) is far above 1/gm6 on purpose. Its
