@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim install test sim check clean
+.PHONY: all cosim install test sim crossings mismatch check clean
 
 all: cosim
 
@@ -41,6 +41,37 @@ sim: install cosim
 	cp $(SIM_RUN)/range.csv $(SIM_RUN)/range.png build/sim/
 	column -t -s, build/sim/range.csv
 	@echo "plot: build/sim/range.png"
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+# Each record is written even when a run fails, and names the commit that
+# made it. The make target then fails with the run.
+RECORD    = $(PYTHON) -m habrad.records
+COMMIT    = $$(git describe --always --dirty --abbrev=12)
+CROSSINGS = ss_cold_high,ss_cold_low,ff_hot_low_supply,ff_hot_high,ff_cold
+
+crossings: install cosim
+	mkdir -p build/records
+	status=0; signoff sim signoff/crossings.toml cal loop s11 detect \
+		--corner $(CROSSINGS) --out build/records/crossings \
+		> build/records/crossings.txt 2>&1 || status=$$?; \
+	cat build/records/crossings.txt; \
+	$(RECORD) build/records/crossings.txt --title "Crossings" \
+		--command "make crossings" --commit "$(COMMIT)" > doc/crossings.rst \
+		&& exit $$status
+
+mismatch: install cosim
+	mkdir -p build/records
+	status=0; signoff sim signoff/habrad.toml cal --samples 40 --seed 2 \
+		--corner tt,ss_cold,ff_hot --out build/records/mismatch \
+		> build/records/mismatch.txt 2>&1 || status=$$?; \
+	cat build/records/mismatch.txt; \
+	$(RECORD) build/records/mismatch.txt --title "Mismatch, second draw" \
+		--command "make mismatch" --commit "$(COMMIT)" \
+		--values build/records/mismatch/spec/values.csv > doc/mismatch.rst \
+		&& exit $$status
 
 # ----------------------------------------------------------------------------
 # Sign-off

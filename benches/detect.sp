@@ -5,7 +5,7 @@ Habrad main function: calibrated slope of each unit at 1 GHz
 
 .include habrad_ip.inc
 .include habrad_logic.inc
-.options reltol=1e-5 klu
+.options reltol=1e-6 klu
 
 * ----------------------------------------------------------------------------
 * Stimulus

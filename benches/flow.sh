@@ -36,7 +36,7 @@ fail() {
 for folder in results logs reports objects; do
     rm -rf "${work:?}/$folder/$platform/$design"
 done
-rm -f "$work"/sta_*.txt "$work"/checks.txt
+rm -f "$work"/sta_*.txt "$work"/sta_*.rpt "$work"/checks.txt "$work"/drc.rpt "$work"/antenna.rpt
 
 if ! TMPDIR=/tmp make -C "$work" -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="${NUM_CORES:-2}" \
@@ -78,8 +78,13 @@ EOF
     }
 }
 
-run_sta slow "$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib" "$rules_dir/rules.openrcx.sky130A.max.calibre"
-run_sta fast "$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib" "$rules_dir/rules.openrcx.sky130A.min.calibre"
+# The kit's fastest Liberty is at 1.95 V, 30 mV below the IP's 1.98 V
+# maximum, so hold at the fast corners is judged at 1.95 V.
+corners="slow slow_cold fast fast_hot"
+run_sta slow      "$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib" "$rules_dir/rules.openrcx.sky130A.max.calibre"
+run_sta slow_cold "$lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib" "$rules_dir/rules.openrcx.sky130A.max.calibre"
+run_sta fast      "$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib" "$rules_dir/rules.openrcx.sky130A.min.calibre"
+run_sta fast_hot  "$lib_dir/sky130_fd_sc_hd__ff_100C_1v95.lib" "$rules_dir/rules.openrcx.sky130A.min.calibre"
 
 # ----------------------------------------------------------------------------
 # Routing DRC and antennas on the final layout
@@ -103,7 +108,7 @@ EOF
 # ----------------------------------------------------------------------------
 
 worst=""
-for corner in slow fast; do
+for corner in $corners; do
     for check in setup hold; do
         value="$(awk -v check="$check" '$1 == check { print $2 }' "$work/sta_$corner.txt")"
         [[ "$value" =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] \
@@ -113,7 +118,13 @@ for corner in slow fast; do
     done
 done
 
-drc="$(grep -c '^violation type' "$work/drc.rpt" || true)"
+# A report that holds anything but counted violations is unread, so it
+# fails rather than passing as zero.
+drc="$(grep -ciE 'violation type' "$work/drc.rpt" || true)"
+if [ "$drc" -eq 0 ] && grep -q '[^[:space:]]' "$work/drc.rpt"; then
+    fail "the routing DRC report has content but no counted violation"
+fi
+[ -f "$work/antenna.rpt" ] || fail "no antenna report"
 antennas="$(awk '$1 == "antennas" { print $2 }' "$work/checks.txt")"
 [[ "$antennas" =~ ^[0-9]+$ ]] || fail "unreadable antenna count: '$antennas'"
 echo "routing DRC: $drc, antenna: $antennas, run time: $((SECONDS - started)) s" >&2

@@ -32,7 +32,7 @@ STEP_DB        = 2.0                 # transistor staircase
 MODEL_STEP_DB  = 0.5
 LEVEL_TIME     = 100e-9              # s a level
 WINDOW         = 40e-9               # s, read at the end of each level
-MAX_STEP       = 50e-12              # s
+MAX_STEP       = 1e-9                # s
 NUDGE          = 1e-6                # A into VB, for the gate sensitivity
 CODE_MID       = 32
 GAIN_NOMINAL   = 4.5
@@ -41,12 +41,12 @@ CL_NOMINAL     = 0.67e-12            # F
 VZERO          = 0.4                 # V
 COMPARATOR     = 3e-3                # V, comparator offset in the residual
 
-# At reltol=1e-5 the excited gate picks up a false rectified shift that
-# grows as the time step shrinks (2 ps steps read 5 % high at -10 dBm, 50 ps
-# steps 0.3 %). Steps are therefore capped at 50 ps, not forced smaller, and
-# what remains of the shift is measured and taken out of each reading.
-# Levels last 100 ns to keep the run near three minutes. At tt they read
-# within 0.07 dB of 300 ns levels run at reltol=1e-6.
+# At reltol=1e-5 the AC-coupled gate gathers a numerical charge that reads
+# +0.56 dB high at -30 dBm, so the deck runs at reltol=1e-6 with 1 ns steps,
+# the setting that tests/test_convergence.py holds within 0.05 dB of a
+# converged transient. The gate's mean shift that is still measured and
+# taken out of each reading is the real tail of Rb*Cc with the gate
+# capacitance (tau near 62 ns), which a 100 ns level does not fully settle.
 
 # Agreement window: a unit's 2 dB point counts when its transistor response
 # (VOUT-VZERO) is at least 10 mV and VOUT is at most 1.4 V, the top of the
@@ -327,7 +327,7 @@ def transistor_deck(header, netlist, amplified, vdd):
         "",
         "* Tighter than the default, because looser tolerances give the",
         "* excited gate a false rectified bias shift. KLU is faster here.",
-        ".options reltol=1e-5 klu",
+        ".options reltol=1e-6 klu",
         "",
         "* " + "-" * 76,
         "* Supply, bias and port",
