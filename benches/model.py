@@ -90,12 +90,13 @@ def unit_response(dbm, tap_db, sensitivity, knee, sharpness, gain,
     return gain * output + trim
 
 
-def fit_unit(table, gain, offsets, start=None):
+def fit_unit(table, gain, offsets, start=None, tap_db=TAP_DB):
     """Least-squares fit of sensitivity, knee and sharpness on the dB error.
 
     table holds (unit, dbm, response) rows already inside the agreement
-    window, offsets the idle response of each unit. Returns a dict of the
-    three parameters and the largest dB error of the fit.
+    window, offsets the idle response of each unit and tap_db each unit's
+    attenuation after TAP0. Returns a dict of the three parameters and the
+    largest dB error of the fit.
     """
     rows = np.array([(unit, dbm, response) for unit, dbm, response in table],
                     dtype=float)
@@ -105,7 +106,7 @@ def fit_unit(table, gain, offsets, start=None):
     if np.any(rows[:, 2] <= 0) or not np.all(np.isfinite(rows)):
         raise BenchError("a fitted response is not positive and finite")
     units = rows[:, 0].astype(int)
-    taps = np.asarray(TAP_DB)[units]
+    taps = np.asarray(tap_db, dtype=float)[units]
     offset = np.asarray([offsets[unit] for unit in units], dtype=float)
     dbm, measured = rows[:, 1], rows[:, 2]
 
@@ -342,8 +343,9 @@ def transistor_deck(header, netlist, amplified, vdd):
         "IVB   0 VB 0",
         "",
         "* 50 ohm port whose available power in dBm is the voltage of dbm",
-        "BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * "
+        "BPORT port_rf 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * "
         f"sin({2 * math.pi * FREQUENCY:.10g}*time)",
+        "VPAC  port_rf port_src dc 0 ac 1",
         "RPORT port_src RFIN 50",
         f"VDBM  dbm 0 pwl({staircase()})",
         "",
@@ -426,6 +428,11 @@ def transistor_deck(header, netlist, amplified, vdd):
         lines += code(0, CODE_MID)
     lines += [f"alter IVB dc = {NUDGE:g}", "op", f"wrdata nudge.txt {dc}",
               "alter IVB dc = 0"]
+
+    # Tap ratios at the carrier, from the port's small-signal source
+    lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    lines += [f"let tap{unit} = mag(v(xcore.tap{unit}))" for unit in UNITS]
+    lines += ["wrdata taps.txt " + " ".join(f"tap{unit}" for unit in UNITS)]
     if amplified:
         lines.append(f"alter VS0_0 dc = {vdd:g}")
     lines += code(0, CODE_MID)
@@ -513,6 +520,13 @@ def characterise(folder, amplified):
         raise BenchError(f"the gate sensitivity is {sensitivity:.4g}, not "
                          "positive")
 
+    # Attenuation of each tap after TAP0 at the carrier
+    taps = read_table(folder / "taps.txt", [f"tap{unit}" for unit in UNITS])
+    magnitudes = [float(taps[f"tap{unit}"][0]) for unit in UNITS]
+    if not all(value > 0 for value in magnitudes):
+        raise BenchError(f"a tap reads no carrier: {magnitudes}")
+    tap_db = [20 * math.log10(magnitudes[0] / value) for value in magnitudes]
+
     saved = tran_vectors(amplified)
     columns = read_table(folder / "tran.txt", ["time"] + saved)
     time = columns["time"]
@@ -541,7 +555,7 @@ def characterise(folder, amplified):
             shifts[key] = gate - bias
             readings[key] = raw[key] - sensitivity * shifts[key]
     return {"idle": idle, "lsb": lsb, "gain": gain, "common": common,
-            "gate_sensitivity": sensitivity, "raw": raw,
+            "gate_sensitivity": sensitivity, "tap_db": tap_db, "raw": raw,
             "readings": readings, "shifts": shifts}
 
 
@@ -549,7 +563,7 @@ def characterise(folder, amplified):
 # Model deck
 # ----------------------------------------------------------------------------
 
-def model_deck(osdi, values, sets):
+def model_deck(osdi, values, sets, tap_db=TAP_DB):
     lines = [
         "Habrad detector unit model sweep",
         "VDBM dbm 0 0",
@@ -559,7 +573,7 @@ def model_deck(osdi, values, sets):
         for unit in UNITS:
             lines.append(
                 f"N{name}{unit} dbm outp_{name}{unit} outn_{name}{unit} 0 "
-                f"unit tap_db={TAP_DB[unit]:g} offset={offsets[unit]:.9g}")
+                f"unit tap_db={tap_db[unit]:.6g} offset={offsets[unit]:.9g}")
     lines += [
         "",
         ".model unit detector_unit",
@@ -626,6 +640,8 @@ def write_parameters(path, corner, values, measured, signs):
         ("rout",              f"{RL_NOMINAL:.6g}",              "ohm"),
         ("cout",              f"{CL_NOMINAL:.6g}",              "F"),
     ]
+    rows += [(f"tap_db_{unit}", f"{measured['tap_db'][unit]:.4f}", "dB")
+             for unit in UNITS]
     rows += [(f"offset_idle_{unit}", f"{measured['idle'][unit]:.6g}", "V")
              for unit in UNITS]
     rows += [
@@ -687,7 +703,10 @@ def bench():
     inside = [(unit, dbm, value)
               for (unit, dbm), value in measured["readings"].items()
               if FLOOR <= value <= CEILING]
-    values = fit_unit(inside, measured["gain"], measured["idle"])
+    # The model follows the measured taps, while its readings are referred
+    # to the input by the nominal ratios, as the product's are.
+    values = fit_unit(inside, measured["gain"], measured["idle"],
+                      tap_db=measured["tap_db"])
     values.update(gain=measured["gain"], lsb=measured["lsb"],
                   common=measured["common"], vdd=vdd, temp=temp,
                   load="zero_amp" if amplified else "130 kohm to 1.2 V")
@@ -697,7 +716,8 @@ def bench():
     sets = {"a": measured["idle"],
             "p": {unit: residual for unit in UNITS},
             "n": {unit: -residual for unit in UNITS}}
-    simulate(folder, "model.sp", model_deck(osdi, values, sets))
+    simulate(folder, "model.sp",
+             model_deck(osdi, values, sets, measured["tap_db"]))
     model = model_readings(folder, sets, measured["gain"])
 
     values["agreement_db"] = agreement_db(measured["readings"], model["a"])

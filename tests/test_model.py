@@ -141,8 +141,10 @@ def test_transistor_deck(tmp_path):
     deck = bench.transistor_deck(tmp_path / "header.spice",
                                  tmp_path / "cells.spice", True, 1.62)
     assert f'.include "{tmp_path / "header.spice"}"' in deck
-    assert f'.include "{ROOT / "ip" / "core.spice"}"' in deck
-    assert ".options reltol=1e-5" in deck
+    # the core comes from the netlist that signoff supplies, never ip/
+    assert "core.spice" not in deck
+    assert ".options reltol=1e-6" in deck
+    assert "ac lin 1 1e+09 1e+09" in deck
     assert deck.count(" zero_amp") == 3
 
     # 27 levels of 100 ns, the last at +12 dBm
