@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim install test sim crossings mismatch check clean
+.PHONY: all cosim install test sim crossings mismatch carrier check clean
 
 all: cosim
 
@@ -71,6 +71,21 @@ mismatch: install cosim
 	$(RECORD) build/records/mismatch.txt --title "Mismatch, second draw" \
 		--command "make mismatch" --commit "$(COMMIT)" \
 		--values build/records/mismatch/spec/values.csv > doc/mismatch.rst \
+		&& exit $$status
+
+# A carrier present through calibration: -40 dBm is the most that the
+# input may carry until READY, -34 to -26 dBm move the nulled offset of
+# unit 0 across about one LSB, and -20 dBm shows the error that a louder
+# input leaves.
+carrier: install cosim
+	mkdir -p build/records
+	status=0; signoff sim signoff/habrad.toml cal_carrier --corner tt \
+		--at carrier_dbm=-40,-34,-32,-30,-28,-26,-20 \
+		--out build/records/carrier \
+		> build/records/carrier.txt 2>&1 || status=$$?; \
+	cat build/records/carrier.txt; \
+	$(RECORD) build/records/carrier.txt --title "Carrier during calibration" \
+		--command "make carrier" --commit "$(COMMIT)" > doc/carrier.rst \
 		&& exit $$status
 
 # ----------------------------------------------------------------------------

@@ -56,8 +56,6 @@ def parse(text):
             failures[key] = summary["body"]
     if not figures and not failures:
         raise RecordError("the transcript holds no bench summary line")
-    if not rows:
-        raise RecordError("the transcript holds no row verdict")
     return figures, failures, rows
 
 
@@ -138,11 +136,12 @@ def render(title, command, commit, text, values=None):
             if name == bench:
                 lines += [f"No figures at {corner}: {message}", ""]
 
-    lines += ["Rows", "----", "",
-              "The verdict of each row is given below as the tool printed it.",
-              ""]
-    lines += [f"- {name}: {verdict}" for name, verdict in rows]
-    lines.append("")
+    if rows:
+        lines += ["Rows", "----", "",
+                  "The verdict of each row is given below as the tool "
+                  "printed it.", ""]
+        lines += [f"- {name}: {verdict}" for name, verdict in rows]
+        lines.append("")
 
     if values is not None:
         beyond = outside(rows, values)

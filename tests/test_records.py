@@ -43,9 +43,9 @@ def test_empty_transcript_fails():
         records.parse("Not a sign-off.\n")
 
 
-def test_transcript_without_rows_fails():
-    with pytest.raises(records.RecordError):
-        records.parse("cal tt: zero_error_mv=1\n")
+def test_transcript_without_rows():
+    text = records.render("T", "c", "0", "cal tt: zero_error_mv=1\n")
+    assert "zero_error_mv  1" in text and "Rows" not in text
 
 
 def test_garbled_summary_line_fails():
