@@ -108,3 +108,199 @@ The findings are listed in the table below, serious ones first.
      - Minor
      - Gain near 4.5 for a 1.0 V span.
      - range bench; detect bench
+
+3. Review of the first cut
+==========================
+
+The first cut, with every cell on transistors and a clean sign-off on the
+schematic at tt, ss_cold and ff_hot over 10 seeds, was reviewed by reading
+its netlists, benches and waveforms and by runs outside CI: a study of the
+transient tolerance, the cal bench at the crossings and on a second draw of
+mismatch samples, the model against the whole-IP sweep, and the logic bench
+under mutation. The findings are listed in the table below. No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At reltol=1e-5 the AC-coupled gate collects a numerical charge in a
+       long transient. A settled reading of unit 0 was 0.56 dB high at
+       -30 dBm and 1.0 dB high at -40 dBm, and the slope from -30 to
+       -20 dBm read 0.93 to 0.95 dB/dB where a converged run gives 0.998.
+       A smaller step made it worse.
+     - Serious
+     - The range, detect, model and carrier benches run at reltol=1e-6
+       with 1 ns steps. The model bench's gate-shift correction is the
+       real Rb*Cc tail with the gate capacitance (tau near 62 ns).
+     - tests/test_convergence.py, a -30 dBm reading at the bench setting
+       against reltol=1e-7, vntol=1e-8 and 10 ps steps, within 0.05 dB
+   * - R12
+     - On 30 samples of a second draw at each corner, 4 of 90 units were
+       above 8 mV after trim (10.8 mV at ss_cold). The binary DAC's 31 to
+       32 step reached 2.5 LSB, since its 44 nA unit fingers ran in weak
+       inversion with about 10 % mismatch each, and a comparator threshold
+       of -1 to -2 mV sent the MSB decision into that gap.
+     - Serious
+     - Trim DAC redrawn so that every step between adjacent codes stays
+       within 1.25 LSB over 40 samples, with the half-range still four
+       sigma of the untrimmed offset.
+     - trim_dac bench (row trim_carry_lsb over 10 samples at every
+       corner); make mismatch, 40 samples of a second draw (doc/mismatch.rst)
+   * - R13
+     - At ss, -40 C, 1.62 V with low resistors the cal failed with no
+       mismatch (11.5 mV). The preamplifier's output sat at 0.57 V, where
+       the NMOS StrongARM left -9 mV unresolved within the strobe and the
+       set-reset latch kept a stale bit. Every unit also read 72 mV before
+       trim there, because the zero-level amplifier's input pair had 30 mV
+       of VDS behind standard-threshold loads.
+     - Serious
+     - Comparator with a PMOS-input latch that reads a low common mode.
+       Low-threshold loads and output device in the zero-level amplifier.
+     - signoff/crossings.toml, cal, loop and comparator rows at that
+       crossing, run in CI
+   * - R14
+     - At ff, 105 C, 1.98 V with high resistors the preamplifier's input
+       pair ran in triode (gain 0.33 alone), so the latch's own offset set
+       the threshold at +2.5 to +6.7 mV and 10 samples passed with 7.07 mV.
+     - Serious
+     - As R13.
+     - signoff/crossings.toml, comparator rows at that crossing
+   * - R15
+     - The model's agreement was fitted and judged on the same 2 dB points,
+       so 0.017 dB was a fit residual. Against the whole-IP sweep at tt the
+       model was 1.15 dB off with zero residual and 2.76 dB off with the
+       residual's other sign.
+     - Serious
+     - Parameters from block simulations and a judgement against an
+       independent transistor run of the calibrated chain.
+     - not yet built; listed in signoff/pending as model_agreement_fit
+   * - R16
+     - The model's 0.5 dB range assumed a residual of LSB/2 plus 3 mV of
+       one sign on every unit, never used its trim terms, and was never
+       compared with the transistors' range.
+     - Serious
+     - Residual of each unit from a search on the model, and the model's
+       range printed beside range_db.
+     - not yet built; listed in signoff/pending as model_residual
+   * - R17
+     - The flow script counted only unindented violation lines and could
+       read drc.rpt and antenna.rpt left by an earlier run.
+     - Minor
+     - Old reports are removed first, and a report with content but no
+       counted violation fails.
+     - flow bench
+   * - R18
+     - The Verilog-A model had no output limit and read 21 V at +12 dBm.
+     - Minor
+     - Output swing in the model.
+     - not yet built; listed in signoff/pending as model_output_limit
+   * - R19
+     - The range held with no margin at either end (+0.999 dB at -28 dBm
+       from the residual, -0.999 dB at +10 dBm from the 0.958 slope).
+     - Minor
+     - Range stated with its margin and across the band in the datasheet.
+     - range bench; datasheet (not yet written)
+   * - R20
+     - The 12 ns averaging passes a 10 MHz envelope, which ripples VOUT by
+       up to 95 % of the reading.
+     - Minor
+     - Video bandwidth and the averaging that a reading needs stated in
+       the datasheet.
+     - datasheet (not yet written)
+   * - R21
+     - The flow timed only ss_100C_1v60 and ff_n40C_1v95, and the fast
+       library's 1.95 V lies below the 1.98 V maximum.
+     - Minor
+     - ss_n40C_1v60 and ff_100C_1v95 added, and the 1.95 V of the fast
+       libraries stated in the flow script.
+     - flow bench
+
+4. Review of the revised plan
+=============================
+
+The revised budgets, the drawn core, the unit model and the CPU budget were
+then reviewed by reading, with two small runs (device operating points, and
+the first cut's latch alone at ss, -40 C, 1.62 V). The findings are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - reltol=1e-6 costs about 1.9 times on the RF benches, so the range
+       run alone nears 23 minutes a corner, and a model check that repeats
+       a range sweep at every corner would not fit the 30 minutes of CI.
+     - Serious
+     - A budget in core-minutes per bench. The model's transistor check
+       stays short, and faults aim at short benches.
+     - CI wall time on a clean clone (README, section 1)
+   * - R23
+     - The residual's worst stack was put at 7 mV, but with a carry step
+       of 1.5 LSB, a centre step of 0.5 LSB, a 6 mV LSB and a 3-sigma
+       threshold of -3 mV the low side reaches -9 mV.
+     - Serious
+     - Low side budgeted as the worst step less the centre step plus
+       three sigma of the comparator, with steps within 1.25 LSB and a
+       comparator sigma of 0.7 mV or less.
+     - trim_dac and comparator rows; make mismatch
+   * - R24
+     - Once every bench simulates the extracted core, a termination fault
+       that patches the schematic alone changes nothing simulated and
+       breaks LVS. A model that takes its taps from the same netlist would
+       also follow the slip, so its agreement would not move.
+     - Serious
+     - The divider slip is planted in the layout script and the schematic
+       together, and aimed at model_range_db, which falls because the
+       readings are still referred by the nominal ratios while the model
+       follows the measured taps.
+     - the termination fault in signoff/habrad.toml
+   * - R25
+     - A preamplifier tail that tracks its load resistor from a fixed
+       IBIAS is open loop and moves I*R by 25 % or more over the
+       crossings. The first cut's latch resolved +-1 mV in 9 ns at 0.7 V
+       common mode at ss, -40 C, 1.62 V, and not within 50 ns at 0.6 V.
+     - Serious
+     - A PMOS-input latch reading a low common mode, with no loop to show
+       stable.
+     - comparator bench at every corner and crossing
+   * - R26
+     - LVS takes a MIM's top plate first, so the replica's capacitor,
+       written with its gate first, would put that gate on the top plate
+       while the excited gate sits on the bottom one.
+     - Serious
+     - The replica's capacitor is written XCR VSS G2, both gates on the
+       bottom plate.
+     - lvs of core
+   * - R27
+     - The s11 bench loaded the mux with 100 kohm to VB instead of the
+       zero-level amplifier and drove the selects from ideal sources.
+     - Minor
+     - The s11 bench loads the mux with zero_amp and drives the selects
+       through 1 kohm.
+     - s11 and core_s11_db
+   * - R28
+     - A gate strap taken to the wrong gate is a swapped gate, which the
+       sign-off tool already plants on its own.
+     - Minor
+     - The layout fault is another slip that fails LVS.
+     - the layout fault in signoff/core.toml
+   * - R29
+     - The model's own search can end one code away from the transistors'
+       near a code boundary, about 0.8 dB at the range's lower end.
+     - Minor
+     - Agreement judged with the transistor calibration's codes and
+       residual, the model's own codes printed beside them.
+     - not yet built; listed in signoff/pending as model_residual
