@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim install test sim check clean
+.PHONY: all cosim layout install test sim check clean
 
 all: cosim
 
@@ -20,6 +20,15 @@ cosim: $(COSIM)
 $(COSIM): rtl/habrad_cal.sv benches/habrad_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
 
 # ----------------------------------------------------------------------------
 # Python packages and tests
@@ -48,7 +57,7 @@ sim: install cosim
 
 # Every configuration in signoff/ runs whole. The last line of each is the
 # verdict, and only SIGNOFF PASS is signed off.
-check: test cosim
+check: test cosim layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \

@@ -8,8 +8,4 @@ XD0 TAP0 VB OUTN0 OUTP0 VDD VSS detector
 XD1 TAP1 VB OUTN1 OUTP1 VDD VSS detector
 XD2 TAP2 VB OUTN2 OUTP2 VDD VSS detector
 
-* Estimated wire loads
-CW0 TAP0 VSS 20f
-CW1 TAP1 VSS 20f
-CW2 TAP2 VSS 20f
 .ends core

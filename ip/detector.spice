@@ -32,10 +32,4 @@ XRL2 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=76
 XCL1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 XCL2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 
-* Estimated wire loads
-CW1 G1   VSS 15f
-CW2 G2   VSS 15f
-CW3 OUTN VSS 20f
-CW4 OUTP VSS 20f
-
 .ends detector

@@ -12,10 +12,4 @@ XR1 TAP0 TAP1 sky130_fd_pr__res_generic_po w=20 l=11.12
 XR2 TAP1 TAP2 sky130_fd_pr__res_generic_po w=20 l=4.44
 XR3 TAP2 VSS  sky130_fd_pr__res_generic_po w=20 l=2.93
 
-* Estimated wire loads
-CW0 RFIN VSS 40f
-CW1 TAP0 VSS 10f
-CW2 TAP1 VSS 10f
-CW3 TAP2 VSS 10f
-
 .ends termination
