@@ -62,6 +62,7 @@ CC_SIDE = 38.5
 CL_SIDE = 18.0
 TERM_W = 20.0
 TAP_BAND = 1.0
+TAP_PADS = (1, 2, 3)            # termination pads of TAP0..TAP2
 TILE_W = 88.0
 
 
@@ -397,7 +398,8 @@ def core(layout):
 
     # termination under unit 0, taps up to each unit's coupling capacitor
     pads = termination(c, 2.0, -45.0)
-    for k, pad in enumerate(pads[1:4]):
+    for k, index in enumerate(TAP_PADS):
+        pad = pads[index]
         level = -4.0 - 6.0 * k
         in_x1, _, in_x2, _ = pins["IN"]
         in_x1, in_x2 = in_x1 + k * TILE_W, in_x2 + k * TILE_W
