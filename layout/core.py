@@ -51,19 +51,20 @@ STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 # Device sizes
 # ----------------------------------------------------------------------------
 
-FET_W, FET_L = 12.0, 2.1
-SD = 0.5                        # contacted source or drain strip
-HRES_W = 1.41
-HEAD = 2.16                     # precision resistor contact head (licon.1c)
-RES_GAP = 0.8
-RB_L = 72.0
-RL_HALF = 38.0
-CC_SIDE = 38.5
-CL_SIDE = 18.0
-TERM_W = 20.0
+FET_W    = 12.0
+FET_L    = 2.1
+SD       = 0.5                  # contacted source or drain strip
+HRES_W   = 1.41
+HEAD     = 2.16                 # precision resistor contact head (licon.1c)
+RES_GAP  = 0.8
+RB_L     = 72.0
+RL_HALF  = 38.0
+CC_SIDE  = 38.5
+CL_SIDE  = 18.0
+TERM_W   = 20.0
 TAP_BAND = 1.0
 TAP_PADS = (1, 2, 3)            # termination pads of TAP0..TAP2
-TILE_W = 88.0
+TILE_W   = 88.0
 
 
 def termination_lengths():
