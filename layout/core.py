@@ -130,10 +130,7 @@ class Canvas:
 # ----------------------------------------------------------------------------
 
 def nfet_row(c, x0, y0):
-    """Dummy, M1A, M2A, M2B, M1B, dummy in three islands, with guard ring.
-
-    Returns the net bars (met2) and gate straps.
-    """
+    """Dummy, M1A, M2A, M2B, M1B, dummy in three islands, with guard ring."""
     islands = [
         ("VSS", "D", "VSS", "G1", "OUTN"),
         ("OUTP", "G2", "VSS", "G2", "OUTP"),
@@ -158,8 +155,7 @@ def nfet_row(c, x0, y0):
                 columns.append((cx, net))
             else:
                 gx = x + (k // 2) * (SD + FET_L) + SD
-                top = net == "G1"
-                if top:
+                if net == "G1":
                     c.box("poly", gx, y0 - 0.15, gx + FET_L, y0 + FET_W + 0.9)
                     hy = y0 + FET_W + 0.47
                 else:
@@ -189,7 +185,7 @@ def nfet_row(c, x0, y0):
             if column_net == net:
                 c.cuts("via1", cx - 0.165, y0 + b1, cx + 0.165, y0 + b2)
 
-    # gate straps on met1, lifted to met2 at the outer ends
+    # gate straps, G1 above and G2 below the row
     straps = {}
     for net, points in heads.items():
         xs = [gx for gx, _ in points]
@@ -216,12 +212,11 @@ def nfet_row(c, x0, y0):
             y1, y2 = y1 + ring + 0.1, y2 - ring - 0.1
         c.cuts("licon", x1, y1, x2, y2)
         c.cuts("mcon", x1, y1, x2, y2)
-    for net, (b1, b2) in bars.items():
-        if net == "VSS":
-            c.cuts("via1", rx1, y0 + b1, rx1 + ring, y0 + b2)
-            c.cuts("via1", rx2 - ring, y0 + b1, rx2, y0 + b2)
+    b1, b2 = bars["VSS"]
+    c.cuts("via1", rx1, y0 + b1, rx1 + ring, y0 + b2)
+    c.cuts("via1", rx2 - ring, y0 + b1, rx2, y0 + b2)
     return {"bars": {n: (y0 + b1, y0 + b2) for n, (b1, b2) in bars.items()},
-            "straps": straps, "ring": (rx1, ry1, rx2, ry2), "x_end": x_end}
+            "straps": straps, "ring": (rx1, ry1, rx2, ry2)}
 
 
 def hres(c, x0, y0, length):
@@ -317,6 +312,8 @@ def unit(c):
             c.stack("met1", "met4", *head)
     c.stack("met1", "met3", *rb[1][1])
     c.stack("met1", "met3", *rb[2][0])
+
+    # gate ends to the G1 and G2 risers
     left, right = rb[1][0], rb[2][1]
     c.box("met2", 1.9, left[1], left[2], left[3])
     c.cuts("via1", *left)
@@ -349,6 +346,8 @@ def unit(c):
     c.box("met4", 76.4, y1, 78.0, 84.0)
 
     # load capacitors, bottom plates down to the VSS rail
+    # Any other met3 must keep 1.34 um from a capm edge, so each tab drops
+    # on the capacitor's own left edge and carries no other net.
     for x in (45.0, 65.0):
         mim(c, x, 84.0, CL_SIDE)
         c.box("met3", x - 0.14, 57.0, x + 1.86, 84.0)
@@ -356,12 +355,15 @@ def unit(c):
 
     # loads: dummy, RL2b, RL1b, RL1a, RL2a, dummy
     rl = hres_block(c, 1.3, 84.0, RL_HALF, 6)
+
+    # series midpoints on the left heads
     mid_left = [strip[0] for strip in rl]
     c.box("met1", mid_left[2][0], mid_left[2][1], mid_left[2][2], mid_left[3][3])
     c.box("met2", mid_left[1][0], mid_left[1][1], mid_left[1][2], mid_left[4][3])
     c.cuts("via1", *mid_left[1])
     c.cuts("via1", *mid_left[4])
 
+    # outputs and supply on the right heads
     outp, outn, vdd_low, vdd_high = (rl[k][1] for k in (1, 2, 3, 4))
     c.stack("met1", "met2", *outp)
     c.box("met2", outp[0], 81.6, outp[2], outp[3])
