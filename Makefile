@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim install test sim crossings mismatch carrier check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier check clean
 
 all: cosim
 
@@ -20,6 +20,15 @@ cosim: $(COSIM)
 $(COSIM): rtl/habrad_cal.sv benches/habrad_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
 
 # ----------------------------------------------------------------------------
 # Python packages and tests
@@ -35,7 +44,7 @@ test: install
 # Main job: calibrated power sweep at the typical corner
 # ----------------------------------------------------------------------------
 
-sim: install cosim
+sim: install cosim layout
 	signoff sim signoff/habrad.toml range --corner tt
 	mkdir -p build/sim
 	cp $(SIM_RUN)/range.csv $(SIM_RUN)/range.png build/sim/
@@ -52,7 +61,7 @@ RECORD    = $(PYTHON) -m habrad.records
 COMMIT    = $$(git describe --always --dirty --abbrev=12)
 CROSSINGS = ss_cold_high,ss_cold_low,ff_hot_low_supply,ff_hot_high,ff_cold
 
-crossings: install cosim
+crossings: install cosim layout
 	mkdir -p build/records
 	status=0; signoff sim signoff/crossings.toml cal loop s11 detect \
 		--corner $(CROSSINGS) --out build/records/crossings \
@@ -62,7 +71,7 @@ crossings: install cosim
 		--command "make crossings" --commit "$(COMMIT)" > doc/crossings.rst \
 		&& exit $$status
 
-mismatch: install cosim
+mismatch: install cosim layout
 	mkdir -p build/records
 	status=0; signoff sim signoff/habrad.toml cal --samples 40 --seed 2 \
 		--corner tt,ss_cold,ff_hot --out build/records/mismatch \
@@ -77,7 +86,7 @@ mismatch: install cosim
 # input may carry until READY, -34 to -26 dBm move the nulled offset of
 # unit 0 across about one LSB, and -20 dBm shows the error that a louder
 # input leaves.
-carrier: install cosim
+carrier: install cosim layout
 	mkdir -p build/records
 	status=0; signoff sim signoff/habrad.toml cal_carrier --corner tt \
 		--at carrier_dbm=-40,-34,-32,-30,-28,-26,-20 \
@@ -94,7 +103,7 @@ carrier: install cosim
 
 # Every configuration in signoff/ runs whole. The last line of each is the
 # verdict, and only SIGNOFF PASS is signed off.
-check: test cosim
+check: test cosim layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \

@@ -319,7 +319,7 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def transistor_deck(header, netlist, amplified, vdd):
+def transistor_deck(header, netlist, amplified, vdd, flat=False):
     stop = len(levels(STEP_DB)) * LEVEL_TIME
     lines = [
         "Habrad detector unit characterisation",
@@ -436,7 +436,7 @@ def transistor_deck(header, netlist, amplified, vdd):
     if amplified:
         lines.append(f"alter VS0_0 dc = {vdd:g}")
     lines += code(0, CODE_MID)
-    saved = " ".join(tran_vectors(amplified))
+    saved = " ".join(tran_vectors(amplified, flat))
     lines += [
         f"save {saved}",
         f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
@@ -458,13 +458,18 @@ def dc_vectors(amplified):
     return names
 
 
-def tran_vectors(amplified):
+def gate(unit, flat):
+    """Excited gate of a unit, in the schematic or in a flat extraction."""
+    return f"v(xcore.xd{unit}_g1)" if flat else f"v(xcore.xd{unit}.g1)"
+
+
+def tran_vectors(amplified, flat=False):
     if amplified:
         names = [f"v({node}{unit})" for unit in UNITS
                  for node in ("vout", "vzero")]
     else:
         names = dc_vectors(False)[1:]
-    names += [f"v(xcore.xd{unit}.g1)" for unit in UNITS]
+    names += [gate(unit, flat) for unit in UNITS]
     return ["v(dbm)"] + names + ["v(vb)"]
 
 
@@ -474,7 +479,7 @@ def response(point, unit, amplified):
     return GAIN_NOMINAL * (point[f"v(outp{unit})"] - point[f"v(outn{unit})"])
 
 
-def characterise(folder, amplified):
+def characterise(folder, amplified, flat=False):
     """Idle response, trim step, gain and staircase readings of the units."""
     names = dc_vectors(amplified)
 
@@ -527,7 +532,7 @@ def characterise(folder, amplified):
         raise BenchError(f"a tap reads no carrier: {magnitudes}")
     tap_db = [20 * math.log10(magnitudes[0] / value) for value in magnitudes]
 
-    saved = tran_vectors(amplified)
+    saved = tran_vectors(amplified, flat)
     columns = read_table(folder / "tran.txt", ["time"] + saved)
     time = columns["time"]
     if time.size < 100 or np.any(np.diff(time) <= 0):
@@ -545,14 +550,14 @@ def characterise(folder, amplified):
         for unit in UNITS:
             key = (unit, dbm)
             raw[key] = window_mean(time, waves[unit], start, end)
-            gate = window_mean(time, columns[f"v(xcore.xd{unit}.g1)"], start,
-                               end)
+            gate_mean = window_mean(time, columns[gate(unit, flat)], start,
+                                    end)
 
             # Through the linear Rb the mean gate voltage equals VB once
             # settled. What is left is the false rectified shift of the
             # integration and the tail of the 50 ns gate coupling, both
             # removed to first order.
-            shifts[key] = gate - bias
+            shifts[key] = gate_mean - bias
             readings[key] = raw[key] - sensitivity * shifts[key]
     return {"idle": idle, "lsb": lsb, "gain": gain, "common": common,
             "gate_sensitivity": sensitivity, "tap_db": tap_db, "raw": raw,
@@ -694,10 +699,15 @@ def bench():
         raise BenchError(f"{netlist} holds no zero_amp, though "
                          "ip/zero_amp.spice exists")
 
+    # A drawn core comes as one flat subcircuit, whose inner nets are named
+    # as xd0_g1 where the schematic has xd0.g1
+    flat = re.search(r"(?im)^\s*\.subckt\s+core\s(?:(?!^\s*\.ends).)*\bxd0_g1\b",
+                     netlist.read_text(), re.S) is not None
+
     osdi = compile_model(folder)
     simulate(folder, "transistor.sp",
-             transistor_deck(header, netlist, amplified, vdd))
-    measured = characterise(folder, amplified)
+             transistor_deck(header, netlist, amplified, vdd, flat))
+    measured = characterise(folder, amplified, flat)
 
     # fit inside the agreement window
     inside = [(unit, dbm, value)
