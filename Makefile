@@ -102,12 +102,23 @@ carrier: install cosim layout
 # ----------------------------------------------------------------------------
 
 # Every configuration in signoff/ runs whole. The last line of each is the
-# verdict, and only SIGNOFF PASS is signed off.
+# verdict, and only SIGNOFF PASS is signed off. The configurations run side
+# by side, because the range bench alone sets the wall time of habrad.toml
+# and leaves most cores idle in its last half. The smaller ones take two
+# cores each, and each log is printed once its run has ended.
+CHECK_CORES = 2
+
 check: test cosim layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+	@mkdir -p build/check; runs=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); cores=""; \
+		[ "$$name" = habrad ] || cores="-j $(CHECK_CORES)"; \
+		signoff run $$config $$cores > build/check/$$name.log 2>&1 & \
+		runs="$$runs $$!:$$name"; \
+	done; status=0; for run in $$runs; do \
+		wait $${run%%:*} || status=1; \
+		cat build/check/$${run#*:}.log; \
 	done; exit $$status
 
 clean:
