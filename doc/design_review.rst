@@ -46,8 +46,9 @@ The findings are listed in the table below, serious ones first.
      - The half-LSB slice is driven by CENTRE, low during a unit's search
        and raised after its last decision, which centres the residual.
      - logic bench (CENTRE after the last decision); cal bench,
-       zero_error_mv. A cal run with an offset forced near one LSB is not
-       yet run.
+       zero_error_mv; make carrier, where a steady carrier of -34 to
+       -26 dBm moves unit 0's nulled offset across one LSB
+       (doc/carrier.rst)
    * - R3
      - A trim range sized at exactly the 0.25 sigma ratio fails at
        ss_cold, where the fixed detector current and a larger gain factor
@@ -82,7 +83,7 @@ The findings are listed in the table below, serious ones first.
        -13.3 dB with the 54.5 ohm termination at ss_cold.
      - Minor
      - Input capacitance budgeted at 0.45 pF for -15 dB.
-     - s11 bench at every corner (schematic until the core is drawn)
+     - s11 bench on the extracted core at every corner
    * - R7
      - VZERO feeds the difference amplifier's reference resistor and
        sinks several microamperes, so it is not a high-impedance pin.
@@ -95,7 +96,8 @@ The findings are listed in the table below, serious ones first.
        is removed.
      - Minor
      - The input must stay below -40 dBm from RST_N release to READY.
-     - datasheet pin table. A cal run with a carrier is not yet run.
+     - pin table; make carrier, calibration under a -40 dBm and a
+       -20 dBm carrier (doc/carrier.rst)
    * - R9
      - At +12 dBm and ss_cold, unit 0's peak VGS is about 1.97 V against
        1.98 V.
