@@ -39,15 +39,16 @@ VSL1 sel1_src 0 pwl(0.000u 0 11.700u 0 11.701u {vdd} 12.100u {vdd} 12.101u 0
 VRST rst_src 0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
-save v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero) v(ready) v(xdut.xcore.xd0.g1) v(xdut.outn0)
+save v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero) v(ready) v(xdut.xcore.xd0_g1) v(xdut.outn0)
 tran 1n 14.150u 0 1n
 meas tran ready_at when v(ready)=0.9 rise=1
 
 * Unit 0 gate oxide
-* M1's source is at VSS, so its gate voltage is VGS. VGD is taken against
+* The core is its flat extraction, where the gate is named xd0_g1. M1's
+* source is at VSS, so its gate voltage is VGS. VGD is taken against
 * its drain, OUTN0.
-let gate_drain = v(xdut.xcore.xd0.g1) - v(xdut.outn0)
-meas tran oxide_vgs max v(xdut.xcore.xd0.g1) from=7.5u to=14.150u
+let gate_drain = v(xdut.xcore.xd0_g1) - v(xdut.outn0)
+meas tran oxide_vgs max v(xdut.xcore.xd0_g1) from=7.5u to=14.150u
 meas tran oxide_vgd max gate_drain from=7.5u to=14.150u
 let oxide_peak_v = max(oxide_vgs, oxide_vgd)
 echo "oxide_peak_v = $&oxide_peak_v"
