@@ -1,0 +1,181 @@
+Habrad comparator threshold, resolve time and decisions
+* ============================================================================
+* comparator.sp    Comparator threshold, resolve time and decisions
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+VSUP  VDD 0 {vdd}
+VDDC  VDD VDDC 0
+IBIAS 0 IBIAS 10u
+RIB   IBIAS 0 1meg
+XBIAS IBIAS VB VBN VBP VDD 0 bias
+
+* ----------------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------------
+* INN is VZERO behind its 1 kohm and 100 pF. INP is the amplifier output,
+* modelled as 1 kohm into its 5 pF load. VPRIOR sets the first strobes of a
+* run and VSEQ the sequence from the third, each changed 10 ns after a strobe
+* ends.
+VZERO ZSRC 0 0.4
+RZERO ZSRC INN 1k
+CZERO INN 0 100p
+VBASE BASE 0 0.4
+VOFS  OFS BASE dc 0 ac 1
+VPRIOR PRI OFS pwl(0 0 1u 0)
+VSEQ  PSRC PRI pwl(
++ 0 0  360n 0  361n 1m  560n 1m  561n -1m  760n -1m  761n 0.5m  960n 0.5m
++ 961n -0.5m  1160n -0.5m  1161n 140m  1360n 140m  1361n -0.5m  1560n -0.5m
++ 1561n -140m  1760n -140m  1761n 0.5m  1960n 0.5m  1961n -1m  2160n -1m
++ 2161n 1m  2360n 1m  2361n -0.5m  2560n -0.5m  2561n 0.5m)
+ROUT  PSRC INP 1k
+COUT  INP 0 5p
+
+* Strobe from the logic, high for 50 ns every 200 ns, 1 ns edges.
+VSTR  STRS 0 pulse(0 {vdd} 100n 1n 1n 49n 200n)
+RSTR  STRS STROBE 200
+
+* ----------------------------------------------------------------------------
+* Comparator and load
+* ----------------------------------------------------------------------------
+XCMP  INP INN STROBE DECISION VBP VDDC 0 comparator
+CDEC  DECISION 0 5f
+
+.control
+save v(vdd) v(decision) v(strobe) v(inp) v(inn) v(psrc) v(zsrc) i(vddc) v(xcmp.pa) v(xcmp.pb)
+let supply = 1.8
+let half = 0.9
+
+* ----------------------------------------------------------------------------
+* Threshold by bisection
+* ----------------------------------------------------------------------------
+* Each step strobes twice: once at 20 mV on one side, then at the trial
+* value, read as the logic registers it. The threshold after a high and
+* after a low decision differ by the hysteresis.
+let threshold = vector(2)
+let prior = vector(2)
+let prior[0] = 0.02
+let prior[1] = -0.02
+let side = 0
+while side lt 2
+  let low = -0.02
+  let high = 0.02
+  let first = prior[side]
+  alter @vprior[pwl] = [ 0 $&first 160n $&first 161n 0 1u 0 ]
+  let step = 0
+  while step lt 16
+    let middle = (low + high)/2
+    alter VOFS dc = $&middle
+    tran 0.1n 400n 0 0.1n
+    let supply = v(vdd)[0]
+    let half = supply/2
+    meas tran decided find v(decision) at=348n
+    if decided gt half
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy
+    let step = step + 1
+  end
+  let threshold[side] = (low + high)/2
+  let side = side + 1
+end
+let offset = (threshold[0] + threshold[1])/2
+let offset_mv = 1000*offset
+let hysteresis_mv = 1000*abs(threshold[0] - threshold[1])
+
+* ----------------------------------------------------------------------------
+* Preamplifier at the threshold
+* ----------------------------------------------------------------------------
+alter @vprior[pwl] = [ 0 0 1u 0 ]
+alter VOFS dc = $&offset
+op
+let preamp_cm_v = (v(xcmp.pa) + v(xcmp.pb))/2
+echo "preamp_cm_v = $&preamp_cm_v"
+destroy
+ac lin 1 1k 1k
+let preamp_gain = mag(v(xcmp.pa) - v(xcmp.pb))
+echo "preamp_gain = $&preamp_gain"
+destroy
+
+* ----------------------------------------------------------------------------
+* Decision sequence about the threshold
+* ----------------------------------------------------------------------------
+* Inputs in mV from the threshold, one per strobe, as VPRIOR and VSEQ set
+* them. Steps of 0.5 and 1 mV follow decisions of both signs, and of 140 mV,
+* so every small one toggles DECISION.
+compose level values (-20) (-20) 1 (-1) 0.5 (-0.5) 140 (-0.5) (-140) 0.5 (-1) 1 (-0.5) 0.5
+compose expected values 0 0 1 0 1 0 1 0 0 1 0 1 0 1
+let count = length(level)
+alter @vprior[pwl] = [ 0 -0.02 360n -0.02 361n 0 1u 0 ]
+let finish = 200n*count + 100n
+tran 0.05n $&finish 0 0.05n
+let supply = v(vdd)[0]
+let half = supply/2
+
+* Each decision is read 2 ns before the strobe falls and again just before
+* the next strobe. The resolve time is the time DECISION spends on its old
+* side after the strobe crosses half supply.
+let wrong_decisions = 0
+let resolve_ns = 0
+let kickback_mv = 0
+let k = 0
+while k lt count
+  let rise = 200n*k + 100.5n
+  let register = 200n*k + 148n
+  let hold = 200n*k + 299n
+  meas tran early find v(decision) at=$&register
+  meas tran late find v(decision) at=$&hold
+  let want = expected[k] gt 0
+  let got = early gt half
+  if got ne want
+    let wrong_decisions = wrong_decisions + 1
+  end
+  let got = late gt half
+  if got ne want
+    let wrong_decisions = wrong_decisions + 1
+  end
+
+  if k gt 1
+    if abs(level[k]) lt 2
+      let stale = v(decision) lt half
+      if expected[k] = 0
+        let stale = v(decision) gt half
+      end
+      let window_end = rise + 50n
+      meas tran stale_time integ stale from=$&rise to=$&window_end
+      let resolve_ns = max(resolve_ns, 1e9*stale_time)
+    end
+  end
+
+  let window_start = 200n*k + 95n
+  let window_end = 200n*k + 159n
+  let kick = abs(v(inp) - v(psrc))
+  meas tran kick_p max kick from=$&window_start to=$&window_end
+  let kick = abs(v(inn) - v(zsrc))
+  meas tran kick_n max kick from=$&window_start to=$&window_end
+  let kickback_mv = max(kickback_mv, 1000*max(kick_p, kick_n))
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Supply current
+* ----------------------------------------------------------------------------
+meas tran idle_current avg i(vddc) from=40n to=95n
+meas tran average_current avg i(vddc) from=100n to=$&finish
+let idle_ua = 1e6*idle_current
+let average_ua = 1e6*average_current
+
+echo "offset_mv = $&offset_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "resolve_ns = $&resolve_ns"
+echo "wrong_decisions = $&wrong_decisions"
+echo "kickback_mv = $&kickback_mv"
+echo "idle_ua = $&idle_ua"
+echo "average_ua = $&average_ua"
+.endc
+
+.end
