@@ -52,23 +52,24 @@ let half = 0.9
 * Threshold by bisection
 * ----------------------------------------------------------------------------
 * Each step strobes twice: once at 20 mV on one side, then at the trial
-* value, read as the logic registers it. The threshold after a high and
-* after a low decision differ by the hysteresis.
+* value 140 ns after the input moved, read as the logic registers it. The
+* thresholds after a high and after a low decision differ by the hysteresis
+* plus what the preamplifier has not yet settled.
 let threshold = vector(2)
 let prior = vector(2)
 let prior[0] = 0.02
 let prior[1] = -0.02
 let side = 0
 while side lt 2
-  let low = -0.02
-  let high = 0.02
+  let low = -0.008
+  let high = 0.008
   let first = prior[side]
   alter @vprior[pwl] = [ 0 $&first 160n $&first 161n 0 1u 0 ]
   let step = 0
-  while step lt 16
+  while step lt 10
     let middle = (low + high)/2
     alter VOFS dc = $&middle
-    tran 0.1n 400n 0 0.1n
+    tran 0.05n 400n 0 0.05n
     let supply = v(vdd)[0]
     let half = supply/2
     meas tran decided find v(decision) at=348n
@@ -85,7 +86,7 @@ while side lt 2
 end
 let offset = (threshold[0] + threshold[1])/2
 let offset_mv = 1000*offset
-let hysteresis_mv = 1000*abs(threshold[0] - threshold[1])
+let history_mv = 1000*abs(threshold[0] - threshold[1])
 
 * ----------------------------------------------------------------------------
 * Preamplifier at the threshold
@@ -170,7 +171,7 @@ let idle_ua = 1e6*idle_current
 let average_ua = 1e6*average_current
 
 echo "offset_mv = $&offset_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
+echo "history_mv = $&history_mv"
 echo "resolve_ns = $&resolve_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "kickback_mv = $&kickback_mv"

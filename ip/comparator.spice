@@ -12,38 +12,44 @@
 XMT1  SRC      VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMT2  SRC      VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* Short-channel input pair in its own well tied to SRC. A long pfet_01v8
-* needs about 1.17 V of VSG at 0.4 V input at ss_cold and leaves the tail in
-* triode.
-XMP1  PA       INP    SRC  SRC  sky130_fd_pr__pfet_01v8  W=160  L=0.25  nf=1  ad=46.4   as=46.4   pd=320.58 ps=320.58
-XMP2  PB       INN    SRC  SRC  sky130_fd_pr__pfet_01v8  W=160  L=0.25  nf=1  ad=46.4   as=46.4   pd=320.58 ps=320.58
+* Input pair in its own well tied to SRC. L=0.5 keeps VSG near 1.03 V at
+* ss_cold, so the tail stays saturated at 1.62 V, and 240 um2 a side holds
+* the pair's offset near 0.5 mV sigma.
+XMP1  DA       INP    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad=69.6   as=104.4  pd=241.16 ps=361.74
+XMP2  DB       INN    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad=69.6   as=104.4  pd=241.16 ps=361.74
 
-* SRC is held to VDD and PA, PB carry 0.2 pF each, so that the latch's
-* edges reach INP and INN only faintly.
+* Cascodes with their gates on VSS hold DA and DB about one VSG above it.
+* They keep the latch's kick on PA and PB off the pair's gate-drain
+* capacitance, which without them put a 2.9 mV kick on INP alone at ff_hot
+* and shifted the threshold by 1 mV.
+XMC1  PA       VSS    DA   DA   sky130_fd_pr__pfet_01v8  W=16   L=0.15  nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
+XMC2  PB       VSS    DB   DB   sky130_fd_pr__pfet_01v8  W=16   L=0.15  nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* SRC held to VDD against the latch edges
 XCS   SRC      VDD    sky130_fd_pr__cap_mim_m3_1  W=22  L=22
-XCPA  PA       VSS    sky130_fd_pr__cap_mim_m3_1  W=10  L=10
-XCPB  PB       VSS    sky130_fd_pr__cap_mim_m3_1  W=10  L=10
 
 * sink reference, about 5 uA
 XMQ0  NB       VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=2    L=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMQ1  NB       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=4    L=4     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMQ1  NB       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=6    L=12    nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * Each sink takes half of a side's current from its load. The loads then
 * carry 5 uA, so PA and PB sit near 0.42 V with 85 kohm and the gain stays
 * near 10. The full 10 uA in 85 kohm put PA and PB above the pair's
 * saturation limit at ff, 105 C with resistors high.
-XMK1  PA       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=4    L=4     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMK2  PB       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=4    L=4     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMK1  PA       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=6    L=12    nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMK2  PB       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=6    L=12    nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
-* loads, 4 segments a side
+* loads, 5 segments a side
 XRA1   PA       RA1    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
 XRA2   RA1      RA2    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
 XRA3   RA2      RA3    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
-XRA4   RA3      VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
+XRA4   RA3      RA4    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
+XRA5   RA4      VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
 XRB1   PB       RB1    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
 XRB2   RB1      RB2    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
 XRB3   RB2      RB3    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
-XRB4   RB3      VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
+XRB4   RB3      RB4    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
+XRB5   RB4      VSS    VSS  sky130_fd_pr__res_high_po  w=1.41  l=91
 
 * ----------------------------------------------------------------------------
 * Strobe buffer
@@ -59,8 +65,8 @@ XMB1P CLKB     STROBE VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15  nf=1  ad
 * The PMOS input pair keeps about 1.2 V of VSG at the preamplifier's low
 * common mode, even at 1.62 V supply.
 XML0  TL       CLKB   VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XML1  XA       PA     TL   VDD  sky130_fd_pr__pfet_01v8  W=8    L=0.5   nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-XML2  XB       PB     TL   VDD  sky130_fd_pr__pfet_01v8  W=8    L=0.5   nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XML1  XA       PA     TL   VDD  sky130_fd_pr__pfet_01v8  W=16   L=0.5   nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
+XML2  XB       PB     TL   VDD  sky130_fd_pr__pfet_01v8  W=16   L=0.5   nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
 XML3  LA       LB     XA   VDD  sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XML4  LB       LA     XB   VDD  sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XML5  LA       LB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=1    L=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -104,6 +110,8 @@ XMO2P QD       Q      VDD  VDD  sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  ad
 CW1   SRC   VSS  10f
 CW2   PA    VSS  10f
 CW3   PB    VSS  10f
+CW8   DA    VSS  5f
+CW9   DB    VSS  5f
 CW4   LA    VSS  5f
 CW5   LB    VSS  5f
 CW6   CLKB  VSS  10f
