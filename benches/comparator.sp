@@ -44,9 +44,8 @@ XCMP  INP INN STROBE DECISION VBP VDDC 0 comparator
 CDEC  DECISION 0 5f
 
 .control
-save v(vdd) v(decision) v(strobe) v(inp) v(inn) v(psrc) v(zsrc) i(vddc) v(xcmp.pa) v(xcmp.pb)
-let supply = 1.8
-let half = 0.9
+save v(vdd) v(decision) v(strobe) v(inp) v(inn) v(psrc) v(zsrc) i(vddc)
++ v(xcmp.pa) v(xcmp.pb) v(xcmp.da) v(xcmp.db) v(xcmp.src)
 
 * ----------------------------------------------------------------------------
 * Threshold by bisection
@@ -95,7 +94,13 @@ alter @vprior[pwl] = [ 0 0 1u 0 ]
 alter VOFS dc = $&offset
 op
 let preamp_cm_v = (v(xcmp.pa) + v(xcmp.pb))/2
+let tail_vsd_v = v(vdd) - v(xcmp.src)
+let pair_vsd_v = min(v(xcmp.src) - v(xcmp.da), v(xcmp.src) - v(xcmp.db))
+let cascode_vsd_v = min(v(xcmp.da) - v(xcmp.pa), v(xcmp.db) - v(xcmp.pb))
 echo "preamp_cm_v = $&preamp_cm_v"
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "pair_vsd_v = $&pair_vsd_v"
+echo "cascode_vsd_v = $&cascode_vsd_v"
 destroy
 ac lin 1 1k 1k
 let preamp_gain = mag(v(xcmp.pa) - v(xcmp.pb))

@@ -12,9 +12,9 @@
 XMT1  SRC      VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMT2  SRC      VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* Input pair in its own well tied to SRC. L=0.5 keeps VSG near 1.03 V at
-* ss_cold, so the tail stays saturated at 1.62 V, and 240 um2 a side holds
-* the pair's offset near 0.5 mV sigma.
+* Input pair in its own well tied to SRC. L=0.5 keeps VSG near 1 V at
+* ss_cold, which leaves the tail about 0.2 V at 1.62 V, and 240 um2 a side
+* holds the pair's offset near 0.5 mV sigma.
 XMP1  DA       INP    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad=69.6   as=104.4  pd=241.16 ps=361.74
 XMP2  DB       INN    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad=69.6   as=104.4  pd=241.16 ps=361.74
 
@@ -32,10 +32,10 @@ XCS   SRC      VDD    sky130_fd_pr__cap_mim_m3_1  W=22  L=22
 XMQ0  NB       VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=2    L=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMQ1  NB       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=6    L=12    nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
-* Each sink takes half of a side's current from its load. The loads then
-* carry 5 uA, so PA and PB sit near 0.42 V with 85 kohm and the gain stays
-* near 10. The full 10 uA in 85 kohm put PA and PB above the pair's
-* saturation limit at ff, 105 C with resistors high.
+* Each sink takes about half of a side's current from its load, so the
+* loads carry about 4 uA and PA and PB sit near 0.4 V with 106 kohm. The
+* full 10 uA in 85 kohm put PA and PB above the pair's saturation limit at
+* ff, 105 C with resistors high.
 XMK1  PA       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=6    L=12    nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMK2  PB       NB     VSS  VSS  sky130_fd_pr__nfet_01v8  W=6    L=12    nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 

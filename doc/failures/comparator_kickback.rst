@@ -11,8 +11,10 @@ at tt showed 115 mV of kickback through 10 kohm at each strobe edge.
 
 Fix
 ---
-SRC is held to VDD by 1 pF, PA and PB carry 0.2 pF each, and the latch input
-pair is W=4 L=0.5. The kickback at tt is now 2.7 mV on the 0.5 mV strobes and
-11.5 mV on the 140 mV strobes, common mode, and gone within 5 ns. The larger
-PA and PB time constant (about 25 ns) leaves the 0.5 mV decisions after a
-140 mV one correct.
+SRC is held to VDD by 1 pF. The preamplifier now has a cascode on each
+drain, so the latch's edges on PA and PB no longer reach the pair's
+gate-drain capacitance, and PA and PB carry no capacitors of their own.
+The comparator bench drives INP through 1 kohm into 5 pF and INN through
+1 kohm into 100 pF. Its largest kick over every strobe is 0.7 mV at tt and
+2.6 mV at ff_hot, on INP, and the threshold without mismatch stays within
+0.02 mV of zero at every corner and crossing.

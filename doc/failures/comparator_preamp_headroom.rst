@@ -25,3 +25,11 @@ open. Its decisions are correct only because that run has no mismatch, and
 the preamplifier gives no gain there. A tail current that tracks the
 res_high_po sheet resistance, from the bias cell, would hold the common mode
 at every crossing.
+
+The second crossing was closed by a new preamplifier and latch. An NMOS
+sink on each output takes about half of the side's current, so the
+res_high_po loads carry about 5 uA and PA and PB sit at 0.29 to 0.51 V
+over every corner and crossing, with the pair saturated. A PMOS-input
+StrongARM reads that common mode with about 1.1 V of VSG at 1.62 V. The
+comparator bench gives a preamplifier gain of 12.8 to 18.6 and a 0.5 mV
+decision within 4.9 ns at every corner and crossing.
