@@ -26,15 +26,15 @@ VBASE BASE 0 0.4
 VOFS  OFS BASE dc 0 ac 1
 VPRIOR PRI OFS pwl(0 0 1u 0)
 VSEQ  PSRC PRI pwl(
-+ 0 0  360n 0  361n 1m  560n 1m  561n -1m  760n -1m  761n 0.5m  960n 0.5m
-+ 961n -0.5m  1160n -0.5m  1161n 140m  1360n 140m  1361n -0.5m  1560n -0.5m
-+ 1561n -140m  1760n -140m  1761n 0.5m  1960n 0.5m  1961n -1m  2160n -1m
-+ 2161n 1m  2360n 1m  2361n -0.5m  2560n -0.5m  2561n 0.5m)
++ 0 0  280n 0  281n 1m  480n 1m  481n -1m  680n -1m  681n 0.5m  880n 0.5m
++ 881n -0.5m  1080n -0.5m  1081n 140m  1280n 140m  1281n -0.5m  1480n -0.5m
++ 1481n -140m  1680n -140m  1681n 0.5m  1880n 0.5m  1881n -1m  2080n -1m
++ 2081n 1m  2280n 1m  2281n -0.5m  2480n -0.5m  2481n 0.5m)
 ROUT  PSRC INP 1k
 COUT  INP 0 5p
 
 * Strobe from the logic, high for 50 ns every 200 ns, 1 ns edges.
-VSTR  STRS 0 pulse(0 {vdd} 100n 1n 1n 49n 200n)
+VSTR  STRS 0 pulse(0 {vdd} 20n 1n 1n 49n 200n)
 RSTR  STRS STROBE 200
 
 * ----------------------------------------------------------------------------
@@ -60,18 +60,18 @@ let prior[0] = 0.02
 let prior[1] = -0.02
 let side = 0
 while side lt 2
-  let low = -0.008
-  let high = 0.008
+  let low = -0.004
+  let high = 0.004
   let first = prior[side]
-  alter @vprior[pwl] = [ 0 $&first 160n $&first 161n 0 1u 0 ]
+  alter @vprior[pwl] = [ 0 $&first 80n $&first 81n 0 1u 0 ]
   let step = 0
-  while step lt 10
+  while step lt 8
     let middle = (low + high)/2
     alter VOFS dc = $&middle
-    tran 0.05n 400n 0 0.05n
+    tran 0.05n 280n 0 0.05n
     let supply = v(vdd)[0]
     let half = supply/2
-    meas tran decided find v(decision) at=348n
+    meas tran decided find v(decision) at=268n
     if decided gt half
       let high = middle
     else
@@ -116,8 +116,8 @@ destroy
 compose level values (-20) (-20) 1 (-1) 0.5 (-0.5) 140 (-0.5) (-140) 0.5 (-1) 1 (-0.5) 0.5
 compose expected values 0 0 1 0 1 0 1 0 0 1 0 1 0 1
 let count = length(level)
-alter @vprior[pwl] = [ 0 -0.02 360n -0.02 361n 0 1u 0 ]
-let finish = 200n*count + 100n
+alter @vprior[pwl] = [ 0 -0.02 280n -0.02 281n 0 1u 0 ]
+let finish = 200n*count + 20n
 tran 0.05n $&finish 0 0.05n
 let supply = v(vdd)[0]
 let half = supply/2
@@ -130,9 +130,9 @@ let resolve_ns = 0
 let kickback_mv = 0
 let k = 0
 while k lt count
-  let rise = 200n*k + 100.5n
-  let register = 200n*k + 148n
-  let hold = 200n*k + 299n
+  let rise = 200n*k + 20.5n
+  let register = 200n*k + 68n
+  let hold = 200n*k + 219n
   meas tran early find v(decision) at=$&register
   meas tran late find v(decision) at=$&hold
   let want = expected[k] gt 0
@@ -157,8 +157,8 @@ while k lt count
     end
   end
 
-  let window_start = 200n*k + 95n
-  let window_end = 200n*k + 159n
+  let window_start = 200n*k + 15n
+  let window_end = 200n*k + 79n
   let kick = abs(v(inp) - v(psrc))
   meas tran kick_p max kick from=$&window_start to=$&window_end
   let kick = abs(v(inn) - v(zsrc))
@@ -170,8 +170,8 @@ end
 * ----------------------------------------------------------------------------
 * Supply current
 * ----------------------------------------------------------------------------
-meas tran idle_current avg i(vddc) from=40n to=95n
-meas tran average_current avg i(vddc) from=100n to=$&finish
+meas tran idle_current avg i(vddc) from=175n to=215n
+meas tran average_current avg i(vddc) from=20n to=$&finish
 let idle_ua = 1e6*idle_current
 let average_ua = 1e6*average_current
 

@@ -18,12 +18,13 @@ XMT2  SRC      VBP    VDD  VDD  sky130_fd_pr__pfet_01v8  W=4    L=1     nf=1  ad
 XMP1  DA       INP    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad=69.6   as=104.4  pd=241.16 ps=361.74
 XMP2  DB       INN    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad=69.6   as=104.4  pd=241.16 ps=361.74
 
-* Cascodes with their gates on VSS hold DA and DB about one VSG above it.
-* They keep the latch's kick on PA and PB off the pair's gate-drain
-* capacitance, which without them put a 2.9 mV kick on INP alone at ff_hot
-* and shifted the threshold by 1 mV.
-XMC1  PA       VSS    DA   DA   sky130_fd_pr__pfet_01v8  W=16   L=0.15  nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
-XMC2  PB       VSS    DB   DB   sky130_fd_pr__pfet_01v8  W=16   L=0.15  nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
+* Cascodes with their gates on VSS hold DA and DB about 0.3 V below SRC.
+* They take the pair's drain capacitance and output resistance off PA and
+* PB, so the loads alone set the gain and the outputs settle faster. L=0.25
+* keeps both the pair and the cascode at 0.27 V or more of VSD at ff_hot
+* with resistors high, where W=16 L=0.15 left the cascode 0.13 V or less.
+XMC1  PA       VSS    DA   DA   sky130_fd_pr__pfet_01v8  W=8    L=0.25  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMC2  PB       VSS    DB   DB   sky130_fd_pr__pfet_01v8  W=8    L=0.25  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * SRC held to VDD against the latch edges
 XCS   SRC      VDD    sky130_fd_pr__cap_mim_m3_1  W=22  L=22
