@@ -22,7 +22,8 @@ XMP2  DB       INN    SRC  SRC  sky130_fd_pr__pfet_01v8  W=480  L=0.5   nf=4  ad
 * They take the pair's drain capacitance and output resistance off PA and
 * PB, so the loads alone set the gain and the outputs settle faster. L=0.25
 * keeps both the pair and the cascode at 0.27 V or more of VSD at ff_hot
-* with resistors high, where W=16 L=0.15 left the cascode 0.13 V or less.
+* with resistors high. W=16 L=0.15 left the cascode 0.135 V at ff, 105 C
+* and 1.62 V.
 XMC1  PA       VSS    DA   DA   sky130_fd_pr__pfet_01v8  W=8    L=0.25  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMC2  PB       VSS    DB   DB   sky130_fd_pr__pfet_01v8  W=8    L=0.25  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 

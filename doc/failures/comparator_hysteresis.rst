@@ -16,6 +16,6 @@ inverters are in the same state at the start of every evaluation, so the
 loads are equal. The bisection at tt then gave 0.6 uV. In the PMOS
 StrongARM that replaced the first latch, LA and LB are reset low and each
 drives one inverter. The comparator bench finds the threshold after a high
-and after a low decision, each 140 ns after a 20 mV input, and they differ
-by 0.05 mV at tt. With 340 ns between the two the difference is 0.01 mV at
-ss_cold, so most of it is preamplifier settling.
+and after a low decision, each 140 ns after a 20 mV input. They differ by
+0.03 to 0.06 mV at every corner and crossing, one or two steps of the
+bench's resolution, and most of that is preamplifier settling.

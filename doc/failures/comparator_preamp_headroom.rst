@@ -28,8 +28,9 @@ at every crossing.
 
 The second crossing was closed by a new preamplifier and latch. An NMOS
 sink on each output takes about half of the side's current, so the
-res_high_po loads carry about 5 uA and PA and PB sit at 0.29 to 0.51 V
-over every corner and crossing, with the pair saturated. A PMOS-input
-StrongARM reads that common mode with about 1.1 V of VSG at 1.62 V. The
-comparator bench gives a preamplifier gain of 12.8 to 18.6 and a 0.5 mV
-decision within 4.9 ns at every corner and crossing.
+res_high_po loads carry about 4 uA and PA and PB sit at 0.26 to 0.59 V over
+every corner and crossing on 10 samples. A cascode on each drain keeps the
+pair at 0.27 V of VSD or more. A PMOS-input StrongARM reads that common
+mode with about 1 V of VSG at 1.62 V. The comparator bench gives a
+preamplifier gain of 11.6 to 20.5 and resolves 0.5 mV within 9.6 ns at
+every corner and crossing.
