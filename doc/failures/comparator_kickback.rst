@@ -11,8 +11,11 @@ at tt showed 115 mV of kickback through 10 kohm at each strobe edge.
 
 Fix
 ---
-SRC is held to VDD by 1 pF, PA and PB carry 0.2 pF each, and the latch input
-pair is W=4 L=0.5. The kickback at tt is now 2.7 mV on the 0.5 mV strobes and
-11.5 mV on the 140 mV strobes, common mode, and gone within 5 ns. The larger
-PA and PB time constant (about 25 ns) leaves the 0.5 mV decisions after a
-140 mV one correct.
+SRC is held to VDD by 1 pF. The preamplifier has since been redesigned
+with a cascode on each drain and no capacitors on PA and PB. The
+comparator bench drives INP through 1 kohm into 5 pF and INN through
+1 kohm into 100 pF, as in the IP. Over every strobe of its sequence the
+largest kick is 0.6 mV at tt and 2.1 mV at ff_hot, on INP, and it has
+decayed before the decision is registered. The threshold of a circuit
+without mismatch stays within 0.02 mV of zero at every corner and
+crossing, so the kick moves no decision.
