@@ -5,13 +5,11 @@
 .subckt trim_dac OUTP OUTN D0 D1 D2 D3 D4 D5 CENTRE VBP VDD VSS
 
 * Gate line regulator
-* The 64 unit gates (about 7 pF) hang on VBPD, not on VBP, because on VBP
-* they held the bias cell and VB back by microseconds at power-up. XMQ
-* copies about 0.4 uA from VBP into X, and a replica of 8 units (XR) is
-* mirrored out of X by XMD and XMM. XMX takes the small difference, and
-* the shunt XMSH, 14 times XMX, holds VBPD where the replica carries the
-* copy less Ib/14. The shunt pulls VBPD down hard while it rides high with
-* the supply, and XMS (Ib near 0.65 uA) pulls it back up.
+* The unit gates (about 7 pF) sit on VBPD, because on VBP they held the
+* bias cell, and VB with it, back by microseconds at power-up. The shunt
+* XMSH holds VBPD where the 8-unit replica XR carries the 0.4 uA copy of
+* XMQ less Ib/14, and pulls the line down hard while it rides up with the
+* supply.
 XMS  VBPD VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.5  L=3 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XMQ  X    VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=8 nf=1 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XR   D    VBPD VDD  trim_dac_octet
