@@ -20,4 +20,4 @@ and 0.12 and 4.4 mV at ff_hot.
 The segmented DAC that replaced the bank sets its unit near 33 nA at tt
 through a regulated gate line. The cal run at ss_cold over the ten default
 samples then gave a ratio of 0.21 with a worst trimmed error of 6.0 mV,
-and 0.20 and 4.6 mV at tt.
+0.20 and 4.6 mV at tt, and 0.18 and 5.1 mV at ff_hot.
