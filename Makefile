@@ -63,7 +63,7 @@ CROSSINGS = ss_cold_high,ss_cold_low,ff_hot_low_supply,ff_hot_high,ff_cold
 
 crossings: install cosim layout
 	mkdir -p build/records
-	status=0; signoff sim signoff/crossings.toml cal loop s11 detect \
+	status=0; signoff sim signoff/crossings.toml cal loop s11 comparator trim_dac detect \
 		--corner $(CROSSINGS) --out build/records/crossings \
 		> build/records/crossings.txt 2>&1 || status=$$?; \
 	cat build/records/crossings.txt; \
@@ -73,7 +73,7 @@ crossings: install cosim layout
 
 mismatch: install cosim layout
 	mkdir -p build/records
-	status=0; signoff sim signoff/habrad.toml cal --samples 40 --seed 2 \
+	status=0; signoff sim signoff/habrad.toml cal trim_dac --samples 40 --seed 2 \
 		--corner tt,ss_cold,ff_hot --out build/records/mismatch \
 		> build/records/mismatch.txt 2>&1 || status=$$?; \
 	cat build/records/mismatch.txt; \

@@ -77,8 +77,7 @@ while code < 64
   set last = $curplot
   setplot $store
   let error[code] = {$last}.v(vout) - {$last}.v(vzero)
-  let top = max({$last}.v(xdac.ss1), {$last}.v(xdac.ss7))
-  let top = max(top, max({$last}.v(xdac.sb0), {$last}.v(xdac.sb2)))
+  let top = max({$last}.v(xdac.xb0.src), {$last}.v(xdac.xb5.src))
   let vsd[code] = {$last}.v(vdda) - top
   if code = 32
     let supply = -{$last}.i(vdac)
@@ -99,8 +98,7 @@ op
 set last = $curplot
 setplot $store
 let centre = {$last}.v(vout) - {$last}.v(vzero) - error[32]
-let top = max({$last}.v(xdac.sbc), {$last}.v(xdac.ss4))
-let vsd_centre = {$last}.v(vdda) - top
+let vsd_centre = {$last}.v(vdda) - {$last}.v(xdac.xbc.src)
 
 * Steps in LSB
 * At ss_cold the zero-level amplifier's gain falls with VOUT, which bows

@@ -11,9 +11,8 @@ reads and the first searches.
 
 Fix
 ---
-Each DAC was given a reference bank of 128 unit fingers (1/2) fed with about
-3.5 uA copied from VBP, and the units became single 1/2 fingers on that
-bank's own gate line. VBP carried only small gates again, the bank line
-slewed in under a microsecond, and the cal run at tt settled before the
-untrimmed reads. The segmented DAC that followed keeps the units off VBP
-on a regulated line of their own (see Trim DAC unit gates on VBP).
+Each DAC now has a reference bank of 128 unit fingers (1/2) fed with about
+3.5 uA copied from VBP, and the units are single 1/2 fingers on that bank's
+own gate line. VBP carries only small gates again, the bank line slews in
+under a microsecond, and the cal run at tt settles before the untrimmed
+reads.

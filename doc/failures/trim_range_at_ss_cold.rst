@@ -16,8 +16,3 @@ The DAC reference bank went from 128 to 80 unit fingers, which raises the
 unit to 44 nA and the LSB to 5.2 to 8.0 mV at ss_cold. The cal bench at
 ss_cold then gave a ratio of 0.17, with a worst trimmed error of 4.1 mV,
 and 0.12 and 4.4 mV at ff_hot.
-
-The segmented DAC that replaced the bank sets its unit near 33 nA at tt
-through a regulated gate line. The cal run at ss_cold over the ten default
-samples then gave a ratio of 0.21 with a worst trimmed error of 6.0 mV,
-0.20 and 4.6 mV at tt, and 0.18 and 5.1 mV at ff_hot.
