@@ -150,11 +150,12 @@ eased.
        inversion with about 10 % mismatch each, and a comparator threshold
        of -1 to -2 mV sent the MSB decision into that gap.
      - Serious
-     - Trim DAC redrawn so that every step between adjacent codes stays
-       within 1.25 LSB over 40 samples, with the half-range still four
-       sigma of the untrimmed offset.
-     - trim_dac bench (row trim_carry_lsb over 10 samples at every
-       corner); make mismatch, 40 samples of a second draw (doc/mismatch.rst)
+     - Not met. A segmented DAC of strong-inversion units held every step
+       within 1.11 LSB over 40 samples but made the whole-IP runs about
+       eight times slower, and a faster version of it missed. The binary
+       DAC is kept.
+     - trim_dac bench, run by make mismatch (doc/mismatch.rst); listed in
+       signoff/pending as trim_dac_carry_steps
    * - R13
      - At ss, -40 C, 1.62 V with low resistors the cal failed with no
        mismatch (11.5 mV). The preamplifier's output sat at 0.57 V, where
@@ -163,7 +164,9 @@ eased.
        trim there, because the zero-level amplifier's input pair had 30 mV
        of VDS behind standard-threshold loads.
      - Serious
-     - Comparator with a PMOS-input latch that reads a low common mode.
+     - Comparator with a cascoded PMOS preamplifier whose resistive loads
+       are partly sunk, so that its outputs sit at 0.26 to 0.59 V, read by
+       a PMOS-input StrongARM that resolves there within 10 ns.
        Low-threshold loads and output device in the zero-level amplifier.
      - signoff/crossings.toml, cal, loop and comparator rows at that
        crossing, run in CI
@@ -257,7 +260,8 @@ in the table below.
      - Low side budgeted as the worst step less the centre step plus
        three sigma of the comparator, with steps within 1.25 LSB and a
        comparator sigma of 0.7 mV or less.
-     - trim_dac and comparator rows; make mismatch
+     - comparator_offset_sigma_mv over 10 samples at every corner; the
+       step target stays open (trim_dac_carry_steps in signoff/pending)
    * - R24
      - Once every bench simulates the extracted core, a termination fault
        that patches the schematic alone changes nothing simulated and
@@ -275,8 +279,8 @@ in the table below.
        crossings. The first cut's latch resolved +-1 mV in 9 ns at 0.7 V
        common mode at ss, -40 C, 1.62 V, and not within 50 ns at 0.6 V.
      - Serious
-     - A PMOS-input latch reading a low common mode, with no loop to show
-       stable.
+     - A PMOS-input latch that works over the whole window that the open
+       loop common mode spans (0.26 to 0.59 V), so no loop is needed.
      - comparator bench at every corner and crossing
    * - R26
      - LVS takes a MIM's top plate first, so the replica's capacitor,
