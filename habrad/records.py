@@ -9,8 +9,9 @@ import re
 import sys
 from pathlib import Path
 
-# "cal tt: a=1, b=2" and "cal tt mismatch: a=1..2(sigma 0.5)"
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.]+)(?P<mismatch> mismatch)?: "
+# "cal tt: a=1, b=2", "cal tt mismatch: a=1..2(sigma 0.5)" and, for a
+# swept setting, "cal tt carrier_dbm=-40.0: a=1"
+SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>[^:]+?)(?P<mismatch> mismatch)?: "
                      r"(?P<body>.*)$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S.*)$")
 ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>.*)$")

@@ -84,3 +84,10 @@ def test_samples_outside_a_lower_limit():
 def test_garbled_values_fail():
     with pytest.raises(records.RecordError):
         records.outside(ROWS, "row,where,value\nzero_error_mv,tt sample 1,x\n")
+
+
+def test_swept_setting_is_a_column():
+    figures, _, _ = records.parse("cal_carrier tt carrier_dbm=-40.0: shift_mv=3.1\n"
+                                  "cal_carrier tt carrier_dbm=-20.0: shift_mv=43.9\n")
+    assert figures[("cal_carrier", "tt carrier_dbm=-20.0")] == {"shift_mv": "43.9"}
+    assert len(figures) == 2

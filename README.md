@@ -10,9 +10,11 @@ input power. A transmission-gate mux passes one unit to a zero-level
 difference amplifier, whose output VOUT sits on the reference VZERO plus
 the response. At reset release, with the input idle, SystemVerilog
 calibration logic nulls each unit in turn with its 6-bit trim DAC by a
-successive-approximation search on a StrongARM comparator. Because the
-units are identical, a reading is referred to the input by its nominal tap
-ratio alone.
+successive-approximation search on a comparator (a cascoded PMOS
+preamplifier ahead of a PMOS-input StrongARM latch). Because the units are
+identical, a reading is referred to the input by its nominal tap ratio
+alone. The termination and the three units form the core, which is drawn
+by `layout/core.py` and simulated from its extraction.
 
 ```
 RFIN -+- termination (50 ohm, taps -1, -9, -17 dB) -- detector x3 (OUTN/OUTP) --+-- mux --> zero_amp --> VOUT
@@ -23,42 +25,91 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 
 ## 1. Results
 
-The figures below are first-cut figures on the schematic (transistors with
-estimated wire loads, since the core is not drawn yet). All of them come
-from one run: `bash .ci/run` on a clean clone of commit aa1d861, which runs
-`signoff run signoff/habrad.toml` at tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low),
-with seeds 1 to 10 for the mismatch rows. That run ended with spec 16 of 16
-items passed. The commit that added this table changed only documents, and
-a repeat of the same run on that commit (20fc70e) gave the same figures,
-line for line in signoff's values table.
-Every whole-IP figure is the circuit with the calibration logic running in
-Icarus through d_cosim. The table gives the value at tt and the worst over
-the corners and seeds.
+Every figure in the table below comes from one run: `bash .ci/run` with
+an empty HOME on a clean clone of commit c82c149, which took 43 minutes on
+8 cores and ran `signoff run` on signoff/habrad.toml, signoff/core.toml and
+signoff/crossings.toml. signoff/habrad.toml judges its rows at tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(1.98 V, 105 C, low), with seeds 1 to 10 for the mismatch rows, and ended
+in SIGNOFF PASS (20 of 20 rows, 3 of 3 planted faults). In every run the
+core is its Magic extraction (capacitance only, 1,492 fF of wiring), and
+the bias, trim DACs, mux, amplifier and comparator are schematics with
+estimated wire loads. Every whole-IP figure is the circuit with the
+calibration logic running in Icarus through d_cosim. The table gives the
+value at tt and the worst over the corners and seeds.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| Input range at 1 GHz, calibrated | at least 28 | 38 | 38 (tt) | dB |
-| Zero-level error before trim, worst unit | reported | 71.9 | 85.6 (ss_cold sample 7) | mV |
-| Zero-level error after trim, worst unit | at most 8 | 4.13 | 4.4 (ff_hot sample 5) | mV |
-| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.141 | 0.172 (ss_cold, sigma of 10 samples) | ratio |
-| Calibration time from RST_N release | at most 15 | 4.35 | 4.35 (tt) | us |
-| Amplifier loop phase margin, 5 pF | at least 55 | 94.4 | 84.3 (ff_hot) | deg |
-| S11, 0.4 to 2.5 GHz, worst | at most -10 | -18 | -17.1 (ss_cold) | dB |
-| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.119 | 0.127 (ff_hot) | dB |
-| Supply current, 1.8 V, 27 C | at most 0.7 | 0.381 | 0.382 (ss_cold temp=27 vdd=1.8) | mA |
-| Slope about mid-range, worst unit | 0.9 to 1.1 | 0.958 | 0.958 (tt) | dB/dB |
-| Model against transistors | at most 0.5 | 0.0172 | 0.0222 (ss_cold) | dB |
+| Input range at 1 GHz, calibrated | at least 28 | 38 | 38 (every corner) | dB |
+| Zero-level error after trim, worst unit | at most 8 | 3.52 | 4.79 (ss_cold sample 4) | mV |
+| Zero-level error before trim, worst unit | reported | 49.9 | 57.6 (ss_cold sample 1) | mV |
+| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.093 | 0.124 (ss_cold, sigma of 10 samples) | ratio |
+| Calibration time from RST_N release | at most 15 | 4.35 | 4.35 (ss_cold) | us |
+| Amplifier loop phase margin, 5 pF | at least 55 | 85.8 | 73.6 (ff_hot) | deg |
+| S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.5 | -17.6 (ss_cold) | dB |
+| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.135 | 0.156 (ff_hot) | dB |
+| Supply current, 1.8 V, 27 C | at most 0.7 | 0.386 | 0.386 (ff_hot models at 27 C, 1.8 V) | mA |
+| Slope about mid-range, worst unit | 0.9 to 1.1 | 1.006 | 0.964 (ss_cold) | dB/dB |
+| Model against transistors (a fit residual, see section 4) | at most 0.5 | 0.038 | 0.057 (ff_hot) | dB |
 | Model input range, 0.5 dB steps | at least 28 | 35.5 | 34 (ff_hot) | dB |
-| Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.65 | 1.78 (ss_cold) | dB |
+| Comparator input offset sigma | at most 0.7 | 0.47 | 0.47 (tt, sigma of 10 samples) | mV |
+| Comparator resolve time at 0.5 mV | at most 25 | 1.4 | 5.1 (ss_cold) | ns |
+| Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.73 | 1.81 (ss_cold) | dB |
 
-The calibrated power sweep at tt is shown below (`doc/range_tt.png`, the
-plot that `benches/range_post.py` wrote in that run). The band runs from
--28 to +10 dBm. Below it the trim residual of unit 0 (+3.3 mV at tt) lifts
-the readings out of the 1 dB band, and at +12 dBm, the top of the sweep and
-the input's maximum, unit 2 reaches the output swing.
+The comparator rows are targets of the residual budget, not rows of the
+specification. In the same run the drawn core (41,004 um2, 268 by 153 um,
+shown in `doc/core_layout.png`) passed DRC in the kit's KLayout deck and
+Magic's full rules, matched its schematic in LVS, and the planted layout
+fault failed LVS. The calibrated power sweep at tt is shown below
+(`doc/range_tt.png`, the plot that `benches/range_post.py` wrote in that
+run). The band runs from -26 to +12 dBm, the top of the sweep and the
+input's maximum. At -28 dBm the trim residual of unit 0 (-3.2 mV at tt)
+takes the reading 1.8 dB low.
 
 ![Calibrated power sweep at tt](doc/range_tt.png)
+
+The range bench runs at reltol=1e-6, because at 1e-5 a unit read 0.56 dB
+high at -30 dBm. `tests/test_convergence.py` holds a -30 dBm reading at the
+bench setting within 0.05 dB of a run at reltol=1e-7, vntol=1e-8 and 10 ps
+steps. That tolerance makes the range bench take about 27 minutes of one
+core a corner, and sets CI's 43 minutes, above the 30 minutes that CI aims
+at.
+
+Three records are made outside CI, each by a make target that writes its
+file in doc/ with the command and the commit that made it. They were made
+on commit e32b859, whose circuits are those of c82c149.
+
+| Record | Target | What it holds |
+|---|---|---|
+| doc/crossings.rst | `make crossings` | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings (ss, -40 C, 1.62 V with resistors high and low; ff, 105 C, 1.62 V low; ff, 105 C, 1.98 V high; ff, -40 C, 1.98 V low) |
+| doc/mismatch.rst | `make mismatch` | cal and trim DAC benches on 40 samples of draw 2 at tt, ss_cold and ff_hot |
+| doc/carrier.rst | `make carrier` | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
+
+At the crossings the trimmed error is 1.2 to 3.0 mV with no mismatch, the
+loop gain 44.8 to 49.2 dB, the phase margin 73.5 to 100 degrees, the
+comparator's preamplifier gain 12.9 to 19.2 with every decision right, S11
+-15.7 dB at worst (ff, 105 C, 1.98 V, high) and the slope 0.964 to 1.003
+dB/dB. signoff/crossings.toml keeps the mended cases as rows, and CI runs
+it: the trimmed error, the amplifier's loop gain and margin, and the
+comparator's decisions, resolve time and gain at every crossing.
+
+On 40 samples of draw 2 the worst trimmed error is 10.6 mV at tt, 14.7 mV
+at ss_cold and 6.5 mV at ff_hot. One unit is over 8 mV at tt and one at
+ss_cold, unit 0 of sample 20022 both times, whose small untrimmed offset
+ends its search at code 31, below the trim DAC's 31 to 32 step. The trim
+DAC's worst step between adjacent codes is 2.69, 3.29 and 2.30 LSB there
+against a target of 1.25 LSB, and trim_sigma_ratio is 0.102, 0.127 and
+0.087. Both misses are listed in signoff/pending.
+
+A steady carrier during calibration is nulled with the offset. From -34 to
+-26 dBm it moves unit 0's nulled offset across one code boundary (between
+-30 and -28 dBm), and the residual read with the carrier on stays within
+3.15 mV, inside LSB/2, at every level (design review R2). Once the carrier
+is removed, a -40 dBm or -34 dBm carrier leaves every unit where the idle
+calibration does (-3.15 mV at tt), -28 dBm leaves unit 0 one code low
+(-9.9 mV), and -20 dBm leaves it 41 mV low. An input below -40 dBm until
+READY, as the pin table requires, therefore costs nothing (design review
+R8).
 
 ## 2. Use
 
@@ -66,21 +117,20 @@ The project needs `signoff`, the sign-off tool installed on this machine,
 which judges every row of the specification at every corner. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in `signoff/pending`. It also needs
-ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 on the PATH, the
-SKY130 kit under `$PDK_ROOT`, OpenROAD flow scripts under `$FLOW_HOME`, and
-Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf,
-matplotlib, pytest).
+ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout with its Python
+module, Magic, Netgen and OpenVAF on the PATH, the SKY130 kit under
+`$PDK_ROOT`, OpenROAD flow scripts under `$FLOW_HOME`, and Python 3 with
+the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib,
+pytest).
 
-The main job is the calibrated power sweep of the whole IP at the typical
-corner, which prints its table and writes `build/sim/range.png` (about
-12 minutes on one core):
+The make targets are listed in the table below.
 
-    make sim
-
-The whole check (Python packages, logic build, tests, then `signoff run`
-on every configuration in `signoff/`) is the one that CI runs:
-
-    make check
+| Target | Job |
+|---|---|
+| `make layout` | draws the core into build/gds/core.gds |
+| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (about 30 minutes of one core) |
+| `make check` | Python packages, logic build, layout, tests, then `signoff run` on every configuration in signoff/, side by side (the CI job) |
+| `make crossings`, `make mismatch`, `make carrier` | the records of section 1 |
 
 ## 3. Pins
 
@@ -100,29 +150,40 @@ The IP pins are listed in the table below. The pad is outside the core.
 
 ## 4. Not met yet
 
-The run named above ended in SIGNOFF PASS, because every row that
-`signoff/habrad.toml` judges is met. That configuration cannot see the
-items below, which keep the IP from a release: there is no drawn core and
-no layout configuration yet, so S11 is judged on the schematic although the
-specification asks for the extracted core.
-
 `signoff/pending` lists every row, cell and fault of the specification
-that is not met or not built yet, with its reason, and CI prints it. In
-short: the core is not drawn, so S11 and every other row are judged on the
-schematic; the planted layout fault and the datasheet are not built;
-the crossings beyond the three corners have not been run for every block;
-and the two stretch rows for the untrimmed error and the temperature drift
-are unmet.
+that is not met or not built yet, with its reason, and CI prints it. The
+items are the following.
+
+- signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
+  extracted core (-18.5 dB at tt, -17.6 dB at ss_cold, -18.6 dB at ff_hot),
+  but signoff counts it as met on the schematic only, since the bench's
+  loads (bias, trim DACs, mux, amplifier) have no layout. DRC, LVS,
+  extraction and the planted layout fault pass.
+- The trim DAC's steps between adjacent codes reach 2.5 LSB at the 31 to
+  32 carry against a target of 1.25 LSB (design review R12). A segmented
+  DAC that met it made the whole-IP runs about eight times slower, so the
+  first-cut binary DAC is kept.
+- The model's agreement figure is the residual of a fit to the same
+  transistor points on which it is judged, its range assumes a residual of
+  one sign on every unit, and it has no output limit (design review R15,
+  R16, R18, R29).
+- The datasheet is not written.
+- The stretch rows for the untrimmed error (5.4 to 57.6 mV) and the
+  temperature drift (1.64 to 1.81 dB) are unmet.
 
 ## 5. Contents
+
+The folders are listed in the table below.
 
 | Folder | Content |
 |---|---|
 | ip/ | one hand-written SPICE file a cell |
+| layout/ | klayout.db script of the core and its plot |
 | rtl/ | calibration logic |
 | benches/ | ngspice testbenches, their post scripts and the logic benches |
-| habrad/ | raw reader, staircase reader, hand-over, conformance fit, S11 |
+| habrad/ | raw reader, staircase reader, hand-over, conformance fit, S11, run records |
+| model/ | Verilog-A unit model |
 | flow/ | OpenROAD flow settings for the logic |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, with own inputs in tests/cases |
-| doc/ | design review and design failure notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest cases, with own inputs in tests/cases and planted faults in tests/faults |
+| doc/ | design review, records, layout plot and design failure notes |
