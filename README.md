@@ -36,7 +36,10 @@ core is its Magic extraction (capacitance only, 1,492 fF of wiring), and
 the bias, trim DACs, mux, amplifier and comparator are schematics with
 estimated wire loads. Every whole-IP figure is the circuit with the
 calibration logic running in Icarus through d_cosim. The table gives the
-value at tt and the worst over the corners and seeds.
+value at tt and the worst over the corners and seeds. The commits after
+c82c149 change documents, records, the record formatter, the pending list
+and the core's layout key in signoff/crossings.toml, and no cell, bench or
+row of signoff/habrad.toml, so the table holds for them too.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
@@ -53,7 +56,7 @@ value at tt and the worst over the corners and seeds.
 | Model against transistors (a fit residual, see section 4) | at most 0.5 | 0.038 | 0.057 (ff_hot) | dB |
 | Model input range, 0.5 dB steps | at least 28 | 35.5 | 34 (ff_hot) | dB |
 | Comparator input offset sigma | at most 0.7 | 0.47 | 0.47 (tt, sigma of 10 samples) | mV |
-| Comparator resolve time at 0.5 mV | at most 25 | 1.4 | 5.1 (ss_cold) | ns |
+| Comparator resolve time at 0.5 and 1 mV | at most 25 | 1.4 | 5.1 (ss_cold) | ns |
 | Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.73 | 1.81 (ss_cold) | dB |
 
 The comparator rows are targets of the residual budget, not rows of the
