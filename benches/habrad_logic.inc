@@ -14,6 +14,16 @@ RRST rst_src rst_n 50
 CRST rst_n 0 20f
 
 * ----------------------------------------------------------------------------
+* Time step control
+* ----------------------------------------------------------------------------
+* ngspice drops trtol from 7 to 1 once XSPICE devices are present. The
+* bridges only pass the logic's levels, so trtol is held at 7, as in the
+* convergence case. At tt the range run then took 402,343 steps against
+* 745,490 and read within 0.05 mV of the trtol 1 run at every level, with
+* the same 38 dB range (range bench, commit 2860a9d).
+.options xtrtol=7
+
+* ----------------------------------------------------------------------------
 * Calibration logic
 * ----------------------------------------------------------------------------
 * The RTL runs in Icarus. Its outputs leave through bridges with 1 ns edges

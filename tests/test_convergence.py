@@ -12,7 +12,8 @@ import pytest
 
 from conftest import CASES, ROOT, SPICEINIT, quiet_environment
 
-# The range, detect and model benches run at reltol=1e-6 with 1 ns steps
+# The range, detect and model benches run at reltol=1e-6 with 1 ns steps and
+# trtol 7, which the whole-IP benches keep through xtrtol
 BENCH     = {"@OPTIONS@": "reltol=1e-6", "@TMAX@": "1n"}
 REFERENCE = {"@OPTIONS@": "reltol=1e-7 vntol=1e-8", "@TMAX@": "10p"}
 TOLERANCE_DB = 0.05
