@@ -19,8 +19,9 @@ CRST rst_n 0 20f
 * ngspice drops trtol from 7 to 1 once XSPICE devices are present. The
 * bridges only pass the logic's levels, so trtol is held at 7, as in the
 * convergence case. At tt the range run then took 402,343 steps against
-* 745,490 and read within 0.05 mV of the trtol 1 run at every level, with
-* the same 38 dB range (range bench, commit 2860a9d).
+* 745,490. Against the trtol 1 runs at tt, ss_cold and ff_hot it read
+* within 0.07 mV where the response is below 10 mV and within 0.031 dB
+* above, with the same 38 dB range (range bench, commit 2860a9d).
 .options xtrtol=7
 
 * ----------------------------------------------------------------------------
