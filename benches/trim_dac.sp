@@ -77,7 +77,7 @@ while code < 64
   set last = $curplot
   setplot $store
   let error[code] = {$last}.v(vout) - {$last}.v(vzero)
-  let top = max({$last}.v(xdac.xb0.src), {$last}.v(xdac.xb5.src))
+  let top = max({$last}.v(xdac.src0), {$last}.v(xdac.src5))
   let vsd[code] = {$last}.v(vdda) - top
   if code = 32
     let supply = -{$last}.i(vdac)
@@ -98,7 +98,7 @@ op
 set last = $curplot
 setplot $store
 let centre = {$last}.v(vout) - {$last}.v(vzero) - error[32]
-let vsd_centre = {$last}.v(vdda) - {$last}.v(xdac.xbc.src)
+let vsd_centre = {$last}.v(vdda) - {$last}.v(xdac.srcc)
 
 * Steps in LSB
 * At ss_cold the zero-level amplifier's gain falls with VOUT, which bows

@@ -4,49 +4,92 @@
 
 .subckt trim_dac OUTP OUTN D0 D1 D2 D3 D4 D5 CENTRE VBP VDD VSS
 
-* Unit reference
-* About 3.5 uA copied from VBP is pulled out of a bank of 80 unit fingers,
-* so VBPD sets 44 nA a unit. The half-range (32 LSB, near 180 mV at ss_cold)
-* then holds four sigma of the untrimmed offset at ss_cold, where 10 seeds
-* gave 38 mV. A bank of its own keeps the unit gates off VBP, and the bank
-* current slews VBPD within a microsecond at power-up.
-XMR1 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR2 VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR3 VBPD VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=80 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* ----------------------------------------------------------------------------
+* Gate line regulator
+* ----------------------------------------------------------------------------
+* The unit gates hang about 40 pF on VBPD. The shunt XMSH holds the line
+* where the 4-unit replica XMR carries half of XMQ's copy less the small
+* X diode current, and pulls the line down with up to 20 times XMQ while it
+* rides up with the supply at power-up. The X diode at 1/20 of the shunt
+* keeps the pole at X near 7 times the loop crossover.
+XMUP VBPD VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.6  L=1  nf=1 ad=0.174 as=0.174 pd=1.78  ps=1.78
+XMQ  X    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=1  nf=1 ad=0.189 as=0.189 pd=1.88  ps=1.88
+XMR  D    VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=35   L=15 nf=5 ad=10.15 as=10.15 pd=72.9  ps=72.9
+XMD  D    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMMA X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMMB X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMX  X    X    VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=1  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMSH VBPD X    VSS VSS sky130_fd_pr__nfet_01v8 W=10   L=1  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
+* ----------------------------------------------------------------------------
 * Binary slices
-* A slice of weight n has n unit fingers of 1/2, so the finger geometry is
-* the same in every bit. D high steers the slice to OUTP, so VOUT rises
-* with the code.
-XB0 OUTP OUTN D0 VBPD VDD VSS trim_dac_slice n=1
-XB1 OUTP OUTN D1 VBPD VDD VSS trim_dac_slice n=2
-XB2 OUTP OUTN D2 VBPD VDD VSS trim_dac_slice n=4
-XB3 OUTP OUTN D3 VBPD VDD VSS trim_dac_slice n=8
-XB4 OUTP OUTN D4 VBPD VDD VSS trim_dac_slice n=16
-XB5 OUTP OUTN D5 VBPD VDD VSS trim_dac_slice n=32
+* ----------------------------------------------------------------------------
+* Every slice is made of unit fingers of 7/15, which sit in the kit's widest
+* bin, near 0.27 uA and 0.7 % mismatch each. Bits 3 to 5 use one instance
+* size (W=56, nf=8), since the kit scales its corner threshold shift with
+* the total W of an instance. D high steers the slice to the P branch.
+XU0  SRC0 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7  L=15 nf=1 ad=2.03  as=2.03  pd=14.58  ps=14.58
+XU1  SRC1 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=15 nf=2 ad=4.06  as=4.06  pd=29.16  ps=29.16
+XU2  SRC2 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=15 nf=4 ad=8.12  as=8.12  pd=58.32  ps=58.32
+XU3  SRC3 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU4A SRC4 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU4B SRC4 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5A SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5B SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5C SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5D SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+
+XB0 NP NN D0 SRC0 VDD VSS trim_dac_switch n=1
+XB1 NP NN D1 SRC1 VDD VSS trim_dac_switch n=2
+XB2 NP NN D2 SRC2 VDD VSS trim_dac_switch n=4
+XB3 NP NN D3 SRC3 VDD VSS trim_dac_switch n=8
+XB4 NP NN D4 SRC4 VDD VSS trim_dac_switch n=16
+XB5 NP NN D5 SRC5 VDD VSS trim_dac_switch n=32
 
 * Half-LSB slice
-* One finger of twice the length carries half a unit. CENTRE moves LSB/2
-* from OUTN to OUTP once the search is over, so the residual is centred.
-XBC OUTP OUTN CENTRE VBPD VDD VSS trim_dac_slice n=1 l=4
+* Two unit fingers in series carry half a unit. CENTRE moves it to the P
+* branch once the search is over, so the residual is centred.
+XUCA SRCM VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XUCB SRCC VBPD SRCM VDD sky130_fd_pr__pfet_01v8 W=7 L=15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XBC NP NN CENTRE SRCC VDD VSS trim_dac_switch
+
+* ----------------------------------------------------------------------------
+* Branch mirrors
+* ----------------------------------------------------------------------------
+* Each branch diode of 6 fingers is copied at 1:6 into the opposite output,
+* so one unit moved to the P branch pulls OUTN down by 45 nA through RL and
+* lets OUTP up by as much. The ratio sets the LSB but no step. The bleeds
+* keep both diodes near 1 uA at the end codes, so that the search settles.
+XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
+XNPO OUTN NP VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
+XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
+XNNO OUTP NN VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
+XBLP NP   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XBLN NN   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* Common-mode sources
+* The mirrors sink about 1.6 uA from each output. These sources put about
+* 3 uA back, so that OUTP and OUTN sit where the former PMOS-only DAC held
+* them, 25 mV above the detector's own level.
+XCMP OUTP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
+XCMN OUTN VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
 
 * Estimated wire loads
 CW1 OUTP VSS 15f
 CW2 OUTN VSS 15f
-CW3 VBPD VSS 20f
+CW3 VBPD VSS 60f
+CW4 NP   VSS 20f
+CW5 NN   VSS 20f
+CW6 X    VSS 5f
+CW7 D    VSS 5f
 
 .ends trim_dac
 
 * ----------------------------------------------------------------------------
-* One slice
+* Steering pair
 * ----------------------------------------------------------------------------
-* n unit fingers of 1/2 at the bank's VGS, one LSB near 7 mV at VOUT
-* through 18 kohm and the gain of 4.5.
-.subckt trim_dac_slice OUTP OUTN D VBPD VDD VSS n=1 l=2
-
-* Source
-XMS SRC VBPD VDD VDD sky130_fd_pr__pfet_01v8 W={n} L={l} nf={n} ad={0.29*n} as={0.29*n} pd={2*n+0.58} ps={2*n+0.58}
+* Local buffers square up the edges that arrive through the driver's 1 kohm.
+.subckt trim_dac_switch NP NN D SRC VDD VSS n=1
 
 * Local buffers
 XMI1 DB D  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -55,12 +98,12 @@ XMI3 DT DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 
 XMI4 DT DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Steering pair
-XMP OUTP DB SRC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN OUTN DT SRC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP NP DB SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf={n} ad={0.145*n} as={0.145*n} pd={1.58*n} ps={1.58*n}
+XMN NN DT SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf={n} ad={0.145*n} as={0.145*n} pd={1.58*n} ps={1.58*n}
 
 * Estimated wire loads
-CW1 SRC VSS 2f
+CW1 SRC VSS 5f
 CW2 DB  VSS 2f
 CW3 DT  VSS 2f
 
-.ends trim_dac_slice
+.ends trim_dac_switch
