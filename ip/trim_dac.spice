@@ -7,19 +7,21 @@
 * ----------------------------------------------------------------------------
 * Gate line regulator
 * ----------------------------------------------------------------------------
-* The unit gates hang about 40 pF on VBPD. The shunt XMSH holds the line
-* where the 4-unit replica XMR carries half of XMQ's copy less the small
-* X diode current, and pulls the line down with up to 20 times XMQ while it
-* rides up with the supply at power-up. The X diode at 1/20 of the shunt
-* keeps the pole at X near 7 times the loop crossover.
-XMUP VBPD VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.6  L=1  nf=1 ad=0.174 as=0.174 pd=1.78  ps=1.78
-XMQ  X    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=1  nf=1 ad=0.189 as=0.189 pd=1.88  ps=1.88
-XMR  D    VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=35   L=15 nf=5 ad=10.15 as=10.15 pd=72.9  ps=72.9
-XMD  D    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMMA X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMMB X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMX  X    X    VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=1  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-XMSH VBPD X    VSS VSS sky130_fd_pr__nfet_01v8 W=10   L=1  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+* The unit gates hang about 45 pF on VBPD. The shunt XMSH holds the line
+* where the replica XMR carries half of XMQ's copy, and can sink 30 times
+* XMQ while the line rides up with the supply at power-up. The replica is
+* one 7/4 finger (about 4 units) because a 7/15 replica puts a right-half
+* plane zero near 11 Mrad/s through its drain charge, which set the loop
+* into a limit cycle. The short X diode and shunt keep the pole at X well
+* above the crossover.
+XMUP VBPD VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.9  L=1   nf=1 ad=0.261 as=0.261 pd=2.38  ps=2.38
+XMQ  X    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.46 L=1   nf=1 ad=0.133 as=0.133 pd=1.5   ps=1.5
+XMR  D    VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7    L=4   nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
+XMD  D    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMMA X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMMB X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMX  X    X    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMSH VBPD X    VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.5 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78
 
 * ----------------------------------------------------------------------------
 * Binary slices
@@ -98,8 +100,8 @@ XMI3 DT DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 
 XMI4 DT DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Steering pair
-XMP NP DB SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf={n} ad={0.145*n} as={0.145*n} pd={1.58*n} ps={1.58*n}
-XMN NN DT SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf={n} ad={0.145*n} as={0.145*n} pd={1.58*n} ps={1.58*n}
+XMP NP DB SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf=1 ad={0.145*n} as={0.145*n} pd={n+0.58} ps={n+0.58}
+XMN NN DT SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf=1 ad={0.145*n} as={0.145*n} pd={n+0.58} ps={n+0.58}
 
 * Estimated wire loads
 CW1 SRC VSS 5f
