@@ -15,11 +15,12 @@
 * into a limit cycle. The short X diode and shunt keep the pole at X well
 * above the crossover.
 XMUP VBPD VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.9  L=1   nf=1 ad=0.261 as=0.261 pd=2.38  ps=2.38
-XMQ  X    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.46 L=1   nf=1 ad=0.133 as=0.133 pd=1.5   ps=1.5
+XMQA Q    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=1.46 L=1   nf=1 ad=0.423 as=0.423 pd=3.5   ps=3.5
+XMQB X    VBP  Q   VDD sky130_fd_pr__pfet_01v8 W=1.46 L=1   nf=1 ad=0.423 as=0.423 pd=3.5   ps=3.5
 XMR  D    VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7    L=4   nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
-XMD  D    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMMA X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMMB X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=1    L=2   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMD  D    D    VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMMA X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMMB X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMX  X    X    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMSH VBPD X    VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.5 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78
 
