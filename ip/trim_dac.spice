@@ -7,13 +7,15 @@
 * ----------------------------------------------------------------------------
 * Gate line regulator
 * ----------------------------------------------------------------------------
-* The unit gates hang about 45 pF on VBPD. The shunt XMSH holds the line
-* where the replica XMR carries half of XMQ's copy, and can sink 30 times
-* XMQ while the line rides up with the supply at power-up. The replica is
-* one 7/4 finger (about 4 units) because a 7/15 replica puts a right-half
-* plane zero near 11 Mrad/s through its drain charge, which set the loop
-* into a limit cycle. The short X diode and shunt keep the pole at X well
-* above the crossover.
+* The unit gates hang about 40 pF on VBPD. The shunt XMSH holds the line
+* where the replica XMR carries half of the 1.9 uA copy in XMQA and XMQB,
+* and sinks up to 30 times that copy while the line rides up with the
+* supply at power-up. The line settles within 0.5 mV 0.8 us after the
+* supply ramp at ss_cold.
+* The replica is one 7/4 finger, about 4 units at the units' VSG. A 7/15
+* replica puts a right-half-plane zero near 11 Mrad/s through its drain
+* charge, and the loop then ran in a limit cycle. The short X diode and
+* shunt keep the pole at X far above the loop crossover.
 XMUP VBPD VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.9  L=1   nf=1 ad=0.261 as=0.261 pd=2.38  ps=2.38
 XMQA Q    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=1.46 L=1   nf=1 ad=0.423 as=0.423 pd=3.5   ps=3.5
 XMQB X    VBP  Q   VDD sky130_fd_pr__pfet_01v8 W=1.46 L=1   nf=1 ad=0.423 as=0.423 pd=3.5   ps=3.5
@@ -27,10 +29,11 @@ XMSH VBPD X    VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.5 nf=1 ad=3.654 as=3.6
 * ----------------------------------------------------------------------------
 * Binary slices
 * ----------------------------------------------------------------------------
-* Every slice is made of unit fingers of 7/15, which sit in the kit's widest
-* bin, near 0.27 uA and 0.7 % mismatch each. Bits 3 to 5 use one instance
-* size (W=56, nf=8), since the kit scales its corner threshold shift with
-* the total W of an instance. D high steers the slice to the P branch.
+* Every slice is made of unit fingers of 7/15 in the kit's widest bin, each
+* 0.225 uA with about 0.8 % mismatch, so the 31 to 32 step keeps a sigma
+* near 0.07 LSB. Bits 3 to 5 use one instance size (W=56, nf=8), because
+* the kit scales its corner threshold shift with the total W of an
+* instance. D high steers the slice to the P branch.
 XU0  SRC0 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7  L=15 nf=1 ad=2.03  as=2.03  pd=14.58  ps=14.58
 XU1  SRC1 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=15 nf=2 ad=4.06  as=4.06  pd=29.16  ps=29.16
 XU2  SRC2 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=15 nf=4 ad=8.12  as=8.12  pd=58.32  ps=58.32
@@ -42,6 +45,9 @@ XU5B SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 
 XU5C SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
 XU5D SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
 
+* Switch widths follow the slice current, so every SRC node sits at the
+* same voltage. With equal switches the 8-unit slice lost 1.3 % through
+* the units' output conductance.
 XB0 NP NN D0 SRC0 VDD VSS trim_dac_switch n=1
 XB1 NP NN D1 SRC1 VDD VSS trim_dac_switch n=2
 XB2 NP NN D2 SRC2 VDD VSS trim_dac_switch n=4
@@ -60,9 +66,10 @@ XBC NP NN CENTRE SRCC VDD VSS trim_dac_switch
 * Branch mirrors
 * ----------------------------------------------------------------------------
 * Each branch diode of 6 fingers is copied at 1:6 into the opposite output,
-* so one unit moved to the P branch pulls OUTN down by 45 nA through RL and
-* lets OUTP up by as much. The ratio sets the LSB but no step. The bleeds
-* keep both diodes near 1 uA at the end codes, so that the search settles.
+* so one unit moved to the P branch sinks 37 nA more from OUTN and 37 nA
+* less from OUTP. The ratio sets the LSB but no step. The 4-unit bleeds
+* keep both diodes near 0.9 uA at the end codes, where the diode pole
+* would otherwise take microseconds to settle a search trial.
 XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
 XNPO OUTN NP VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
 XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
@@ -71,9 +78,9 @@ XBLP NP   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=1
 XBLN NN   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Common-mode sources
-* The mirrors sink about 1.6 uA from each output. These sources put about
-* 3 uA back, so that OUTP and OUTN sit where the former PMOS-only DAC held
-* them, 25 mV above the detector's own level.
+* The mirrors sink about 1.35 uA from each output at code 32. These
+* sources put 2.7 uA back, so that OUTP and OUTN keep the 1.35 uA lift of
+* a PMOS-only DAC, which the amplifier's input headroom was set with.
 XCMP OUTP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
 XCMN OUTN VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
 
@@ -101,6 +108,8 @@ XMI3 DT DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 
 XMI4 DT DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Steering pair
+* One finger at every width, because switches of up to 32 fingers made the
+* whole-IP cal run about 30 % slower in ngspice.
 XMP NP DB SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf=1 ad={0.145*n} as={0.145*n} pd={n+0.58} ps={n+0.58}
 XMN NN DT SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf=1 ad={0.145*n} as={0.145*n} pd={n+0.58} ps={n+0.58}
 
