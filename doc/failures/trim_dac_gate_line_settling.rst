@@ -3,7 +3,8 @@ Trim DAC gate line ringing and drift
 
 This failure belongs to the segmented trim DAC, which was not kept
 because it made the whole-IP runs too slow (see the note on the
-segmented trim DAC's run time). The product keeps the binary DAC.
+segmented trim DAC's run time). The product uses a binary DAC of wide
+unit fingers with divided branch mirrors.
 
 Cause
 -----

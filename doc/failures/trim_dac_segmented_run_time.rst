@@ -23,7 +23,17 @@ tt,ss_cold,ff_hot``).
 
 Fix
 ---
-None yet. The first-cut binary DAC is kept, and the step row stays open in
-signoff/pending. A design that meets the steps needs fewer devices than 72
-separate units, for example larger unit currents divided down ahead of the
-loads.
+The third design keeps six binary slices but builds them from unit
+fingers of 7/15 in the kit's widest bin, one instance per slice of up to
+8 fingers, at 0.225 uA and about 0.8 % mismatch each. The slices steer
+into two NMOS branch diodes, each copied at 1:6 into the opposite output,
+so the LSB at the loads stays near 37 nA while the units run in moderate
+inversion. Each DAC has 71 transistors against 53 before, 54 more for
+the IP. The trim-DAC bench over 40 samples of draw 2 (``signoff sim
+signoff/habrad.toml trim_dac --corner tt,ss_cold,ff_hot --samples 40
+--seed 2``) gives a worst step of 1.10, 1.14 and 1.08 LSB and a smallest
+step of 0.84, 0.82 and 0.85 LSB at tt, ss_cold and ff_hot. A nominal cal
+run at tt takes 18.6 s of analysis against 15.0 s for the first cut,
+both measured with ``rusage`` in copies of the same run on this machine.
+The step row trim_carry_lsb now holds the steps over 10 samples at every
+corner.

@@ -3,7 +3,8 @@ Trim DAC slices drawn as multi-finger devices
 
 This failure belongs to the segmented trim DAC, which was not kept
 because it made the whole-IP runs too slow (see the note on the
-segmented trim DAC's run time). The product keeps the binary DAC.
+segmented trim DAC's run time). The product uses a binary DAC of wide
+unit fingers with divided branch mirrors.
 
 Cause
 -----
@@ -20,3 +21,9 @@ Fix
 Every slice, the segments and the regulator's replica are built from
 repeated instances of one unit (0.42 wide, nf = 1). The same run then gave
 carries from 0.998 to 1.004 LSB.
+
+The binary DAC in the product uses multi-finger slices again, with 7 um
+fingers in the kit's widest bin, where the shift depends little on the
+total W. Bits 3 to 5 share one instance size (W = 56, nf = 8), and at ss,
+-40 C such an instance carries 0.3 % more per finger than a single
+finger, which moves the 31 to 32 step by about 0.01 LSB.
