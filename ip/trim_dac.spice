@@ -4,49 +4,102 @@
 
 .subckt trim_dac OUTP OUTN D0 D1 D2 D3 D4 D5 CENTRE VBP VDD VSS
 
-* Unit reference
-* About 3.5 uA copied from VBP is pulled out of a bank of 80 unit fingers,
-* so VBPD sets 44 nA a unit. The half-range (32 LSB, near 180 mV at ss_cold)
-* then holds four sigma of the untrimmed offset at ss_cold, where 10 seeds
-* gave 38 mV. A bank of its own keeps the unit gates off VBP, and the bank
-* current slews VBPD within a microsecond at power-up.
-XMR1 VREF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR2 VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR3 VBPD VREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=80 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* ----------------------------------------------------------------------------
+* Gate line regulator
+* ----------------------------------------------------------------------------
+* The unit gates hang about 40 pF on VBPD. The shunt XMSH holds the line
+* where the replica XMR carries half of the 1.9 uA copy in XMQA and XMQB,
+* and sinks up to 30 times that copy while the line rides up with the
+* supply at power-up. The line settles within 0.5 mV 0.8 us after the
+* supply ramp at ss_cold.
+* The replica is one 7/4 finger, about 4 units at the units' VSG. A 7/15
+* replica puts a right-half-plane zero near 11 Mrad/s through its drain
+* charge, and the loop then ran in a limit cycle. The short X diode and
+* shunt keep the pole at X far above the loop crossover.
+XMUP VBPD VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=0.9  L=1   nf=1 ad=0.261 as=0.261 pd=2.38  ps=2.38
+XMQA Q    VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=1.46 L=1   nf=1 ad=0.423 as=0.423 pd=3.5   ps=3.5
+XMQB X    VBP  Q   VDD sky130_fd_pr__pfet_01v8 W=1.46 L=1   nf=1 ad=0.423 as=0.423 pd=3.5   ps=3.5
+XMR  D    VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7    L=4   nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
+XMD  D    D    VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMMA X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMMB X    D    VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMX  X    X    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMSH VBPD X    VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.5 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78
 
+* ----------------------------------------------------------------------------
 * Binary slices
-* A slice of weight n has n unit fingers of 1/2, so the finger geometry is
-* the same in every bit. D high steers the slice to OUTP, so VOUT rises
-* with the code.
-XB0 OUTP OUTN D0 VBPD VDD VSS trim_dac_slice n=1
-XB1 OUTP OUTN D1 VBPD VDD VSS trim_dac_slice n=2
-XB2 OUTP OUTN D2 VBPD VDD VSS trim_dac_slice n=4
-XB3 OUTP OUTN D3 VBPD VDD VSS trim_dac_slice n=8
-XB4 OUTP OUTN D4 VBPD VDD VSS trim_dac_slice n=16
-XB5 OUTP OUTN D5 VBPD VDD VSS trim_dac_slice n=32
+* ----------------------------------------------------------------------------
+* Every slice is made of unit fingers of 7/15 in the kit's widest bin, each
+* 0.225 uA with about 0.8 % mismatch, so the 31 to 32 step keeps a sigma
+* near 0.07 LSB. Bits 3 to 5 use one instance size (W=56, nf=8), because
+* the kit scales its corner threshold shift with the total W of an
+* instance. D high steers the slice to the P branch.
+XU0  SRC0 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7  L=15 nf=1 ad=2.03  as=2.03  pd=14.58  ps=14.58
+XU1  SRC1 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=15 nf=2 ad=4.06  as=4.06  pd=29.16  ps=29.16
+XU2  SRC2 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=28 L=15 nf=4 ad=8.12  as=8.12  pd=58.32  ps=58.32
+XU3  SRC3 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU4A SRC4 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU4B SRC4 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5A SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5B SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5C SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+XU5D SRC5 VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+
+* Switch widths follow the slice current, so every SRC node sits at the
+* same voltage. With equal switches the 8-unit slice lost 1.3 % through
+* the units' output conductance.
+XB0 NP NN D0 SRC0 VDD VSS trim_dac_switch n=1
+XB1 NP NN D1 SRC1 VDD VSS trim_dac_switch n=2
+XB2 NP NN D2 SRC2 VDD VSS trim_dac_switch n=4
+XB3 NP NN D3 SRC3 VDD VSS trim_dac_switch n=8
+XB4 NP NN D4 SRC4 VDD VSS trim_dac_switch n=16
+XB5 NP NN D5 SRC5 VDD VSS trim_dac_switch n=32
 
 * Half-LSB slice
-* One finger of twice the length carries half a unit. CENTRE moves LSB/2
-* from OUTN to OUTP once the search is over, so the residual is centred.
-XBC OUTP OUTN CENTRE VBPD VDD VSS trim_dac_slice n=1 l=4
+* Two unit fingers in series carry half a unit. CENTRE moves it to the P
+* branch once the search is over, so the residual is centred.
+XUCA SRCM VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XUCB SRCC VBPD SRCM VDD sky130_fd_pr__pfet_01v8 W=7 L=15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XBC NP NN CENTRE SRCC VDD VSS trim_dac_switch
+
+* ----------------------------------------------------------------------------
+* Branch mirrors
+* ----------------------------------------------------------------------------
+* Each branch diode of 6 fingers is copied at 1:6 into the opposite output,
+* so one unit moved to the P branch sinks 37 nA more from OUTN and 37 nA
+* less from OUTP. The ratio sets the LSB but no step. The 4-unit bleeds
+* keep both diodes near 0.9 uA at the end codes, where the diode pole
+* would otherwise take microseconds to settle a search trial.
+XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
+XNPO OUTN NP VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
+XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
+XNNO OUTP NN VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
+XBLP NP   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XBLN NN   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* Common-mode sources
+* The mirrors sink about 1.35 uA from each output at code 32. These
+* sources put 2.7 uA back, so that OUTP and OUTN keep the 1.35 uA lift of
+* a PMOS-only DAC, which the amplifier's input headroom was set with.
+XCMP OUTP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
+XCMN OUTN VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
 
 * Estimated wire loads
 CW1 OUTP VSS 15f
 CW2 OUTN VSS 15f
-CW3 VBPD VSS 20f
+CW3 VBPD VSS 60f
+CW4 NP   VSS 20f
+CW5 NN   VSS 20f
+CW6 X    VSS 5f
+CW7 D    VSS 5f
 
 .ends trim_dac
 
 * ----------------------------------------------------------------------------
-* One slice
+* Steering pair
 * ----------------------------------------------------------------------------
-* n unit fingers of 1/2 at the bank's VGS, one LSB near 7 mV at VOUT
-* through 18 kohm and the gain of 4.5.
-.subckt trim_dac_slice OUTP OUTN D VBPD VDD VSS n=1 l=2
-
-* Source
-XMS SRC VBPD VDD VDD sky130_fd_pr__pfet_01v8 W={n} L={l} nf={n} ad={0.29*n} as={0.29*n} pd={2*n+0.58} ps={2*n+0.58}
+* Local buffers square up the edges that arrive through the driver's 1 kohm.
+.subckt trim_dac_switch NP NN D SRC VDD VSS n=1
 
 * Local buffers
 XMI1 DB D  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -55,12 +108,14 @@ XMI3 DT DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 
 XMI4 DT DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Steering pair
-XMP OUTP DB SRC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN OUTN DT SRC VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* One finger at every width, because switches of up to 32 fingers made the
+* whole-IP cal run about 30 % slower in ngspice.
+XMP NP DB SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf=1 ad={0.145*n} as={0.145*n} pd={n+0.58} ps={n+0.58}
+XMN NN DT SRC VDD sky130_fd_pr__pfet_01v8 W={0.5*n} L=0.15 nf=1 ad={0.145*n} as={0.145*n} pd={n+0.58} ps={n+0.58}
 
 * Estimated wire loads
-CW1 SRC VSS 2f
+CW1 SRC VSS 5f
 CW2 DB  VSS 2f
 CW3 DT  VSS 2f
 
-.ends trim_dac_slice
+.ends trim_dac_switch
