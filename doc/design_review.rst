@@ -150,12 +150,16 @@ eased.
        inversion with about 10 % mismatch each, and a comparator threshold
        of -1 to -2 mV sent the MSB decision into that gap.
      - Serious
-     - Not met. A segmented DAC of strong-inversion units held every step
-       within 1.11 LSB over 40 samples but made the whole-IP runs about
-       eight times slower, and a faster version of it missed. The binary
-       DAC is kept.
-     - trim_dac bench, run by make mismatch (doc/mismatch.rst); listed in
-       signoff/pending as trim_dac_carry_steps
+     - Binary slices of 7/15 unit fingers in the kit's widest model bin,
+       0.225 uA and about 0.8 % mismatch each, steered into two NMOS branch
+       diodes that are copied at 1:6 into the opposite outputs. The units
+       run in moderate inversion while one LSB stays near 37 nA at the
+       loads. Each DAC has 71 transistors against 53 (a segmented DAC of
+       72 separate units met the steps but made whole-IP runs eight times
+       slower).
+     - trim_carry_lsb over 10 samples at every corner; trim_dac and cal
+       benches over 40 samples of draw 2 in make mismatch
+       (doc/mismatch.rst)
    * - R13
      - At ss, -40 C, 1.62 V with low resistors the cal failed with no
        mismatch (11.5 mV). The preamplifier's output sat at 0.57 V, where
@@ -260,8 +264,8 @@ in the table below.
      - Low side budgeted as the worst step less the centre step plus
        three sigma of the comparator, with steps within 1.25 LSB and a
        comparator sigma of 0.7 mV or less.
-     - comparator_offset_sigma_mv over 10 samples at every corner; the
-       step target stays open (trim_dac_carry_steps in signoff/pending)
+     - comparator_offset_sigma_mv and trim_carry_lsb over 10 samples at
+       every corner; the budget in section 5
    * - R24
      - Once every bench simulates the extracted core, a termination fault
        that patches the schematic alone changes nothing simulated and
@@ -310,3 +314,50 @@ in the table below.
      - Agreement judged with the transistor calibration's codes and
        residual, the model's own codes printed beside them.
      - not yet built; listed in signoff/pending as model_residual
+
+5. Residual budget
+==================
+
+The search ends with the trimmed output below the comparator's threshold
+by at most one step, and the centre cell then adds about half an LSB. The
+residual therefore lies between the centre step less the worst step, and
+the centre step, each in LSB, widened on both sides by the comparator's
+threshold. The terms below are the worst of ``make mismatch`` (40 samples
+of draw 2 at tt, ss_cold and ff_hot, commit bd53500) and the comparator's
+offset sigma from CI (10 samples at tt, commit c82c149, the comparator
+being unchanged since).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - Value
+     - Run
+   * - LSB at VOUT
+     - 4.9 to 7.9 mV
+     - trim_dac bench, make mismatch
+   * - Worst step between adjacent codes
+     - 1.136 LSB
+     - trim_dac bench, make mismatch (ss_cold)
+   * - Centre step
+     - 0.480 to 0.515 LSB
+     - trim_dac bench, make mismatch
+   * - Comparator offset sigma
+     - 0.47 mV
+     - comparator bench, CI
+   * - Low side, (1.136 - 0.480) LSB + 3 sigma
+     - 6.6 mV
+     - at the largest LSB
+   * - High side, 0.515 LSB + 3 sigma
+     - 5.5 mV
+     - at the largest LSB
+
+Over the 120 units the trimmed error is 0.69 to 5.59 mV, inside the 8 mV
+limit. The worst unit, unit 0 of sample 20014 at ff_hot (LSB 5.6 mV),
+lies above its own budget of 4.8 mV. Its waveform shows the last trial at
++2.77 mV, settled to 0.02 mV at the strobe, decided as below the
+threshold. The comparator bench measures the offset sigma at tt only, and
+the threshold inside the IP at ff_hot, with the preamplifier driven by
+the amplifier's steps, is not characterised yet. The nominal ff_hot run
+shows the same sign (its last kept trial at about +0.9 mV).
