@@ -26,61 +26,66 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 ## 1. Results
 
 Every figure in the table below comes from one run: `bash .ci/run` with
-an empty HOME on a clean clone of commit c82c149, which took 43 minutes on
-8 cores and ran `signoff run` on signoff/habrad.toml, signoff/core.toml and
+an empty HOME on a clean clone of commit 8117783, which took 29.6 minutes
+on 8 cores and ran `signoff run` on signoff/habrad.toml, signoff/core.toml and
 signoff/crossings.toml. signoff/habrad.toml judges its rows at tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot
 (1.98 V, 105 C, low), with seeds 1 to 10 for the mismatch rows, and ended
-in SIGNOFF PASS (20 of 20 rows, 3 of 3 planted faults). In every run the
+in SIGNOFF PASS (21 of 21 rows, 3 of 3 planted faults). In every run the
 core is its Magic extraction (capacitance only, 1,492 fF of wiring), and
 the bias, trim DACs, mux, amplifier and comparator are schematics with
 estimated wire loads. Every whole-IP figure is the circuit with the
 calibration logic running in Icarus through d_cosim. The table gives the
-value at tt and the worst over the corners and seeds. The commits after
-c82c149 change documents, records, the record formatter, the pending list
-and the core's layout key in signoff/crossings.toml, and no cell, bench or
-row of signoff/habrad.toml, so the table holds for them too.
+value at tt and the worst over the corners and seeds. The commit after
+8117783 changes this file, the range plot copied from that run and the
+pending list only.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
 | Input range at 1 GHz, calibrated | at least 28 | 38 | 38 (every corner) | dB |
-| Zero-level error after trim, worst unit | at most 8 | 3.52 | 4.79 (ss_cold sample 4) | mV |
-| Zero-level error before trim, worst unit | reported | 49.9 | 57.6 (ss_cold sample 1) | mV |
-| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.093 | 0.124 (ss_cold, sigma of 10 samples) | ratio |
+| Zero-level error after trim, worst unit | at most 8 | 4.33 | 4.97 (ff_hot sample 8) | mV |
+| Zero-level error before trim, worst unit | reported | 56.7 | 66.2 (ss_cold sample 1) | mV |
+| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.101 | 0.114 (ss_cold, sigma of 10 samples) | ratio |
 | Calibration time from RST_N release | at most 15 | 4.35 | 4.35 (ss_cold) | us |
-| Amplifier loop phase margin, 5 pF | at least 55 | 85.8 | 73.6 (ff_hot) | deg |
+| Amplifier loop phase margin, 5 pF | at least 55 | 86.0 | 73.9 (ff_hot) | deg |
 | S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.5 | -17.6 (ss_cold) | dB |
-| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.135 | 0.156 (ff_hot) | dB |
-| Supply current, 1.8 V, 27 C | at most 0.7 | 0.386 | 0.386 (ff_hot models at 27 C, 1.8 V) | mA |
-| Slope about mid-range, worst unit | 0.9 to 1.1 | 1.006 | 0.964 (ss_cold) | dB/dB |
-| Model against transistors (a fit residual, see section 4) | at most 0.5 | 0.038 | 0.057 (ff_hot) | dB |
+| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.134 | 0.154 (ff_hot) | dB |
+| Supply current, 1.8 V, 27 C | at most 0.7 | 0.440 | 0.441 (ss_cold models at 27 C, 1.8 V) | mA |
+| Slope about mid-range, worst unit | 0.9 to 1.1 | 1.006 | 0.965 (ss_cold) | dB/dB |
+| Model against transistors (a fit residual, see section 4) | at most 0.5 | 0.037 | 0.055 (ff_hot) | dB |
 | Model input range, 0.5 dB steps | at least 28 | 35.5 | 34 (ff_hot) | dB |
+| Trim DAC worst step between adjacent codes | at most 1.25 | 1.098 | 1.129 (ss_cold sample 2) | LSB |
 | Comparator input offset sigma | at most 0.7 | 0.47 | 0.47 (tt, sigma of 10 samples) | mV |
 | Comparator resolve time at 0.5 and 1 mV | at most 25 | 1.4 | 5.1 (ss_cold) | ns |
-| Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.73 | 1.81 (ss_cold) | dB |
+| Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.73 | 1.82 (ss_cold) | dB |
 
-The comparator rows are targets of the residual budget, not rows of the
-specification. In the same run the drawn core (41,004 um2, 268 by 153 um,
-shown in `doc/core_layout.png`) passed DRC in the kit's KLayout deck and
-Magic's full rules, matched its schematic in LVS, and the planted layout
-fault failed LVS. The calibrated power sweep at tt is shown below
+The trim DAC and comparator rows are targets of the residual budget (the
+design review, section 5), not rows of the specification. In the same run
+the drawn core (41,004 um2, 268 by 153 um, shown in
+`doc/core_layout.png`) passed DRC in the kit's KLayout deck and Magic's
+full rules, matched its schematic in LVS, and the planted layout fault
+failed LVS. The calibrated power sweep at tt is shown below
 (`doc/range_tt.png`, the plot that `benches/range_post.py` wrote in that
 run). The band runs from -26 to +12 dBm, the top of the sweep and the
-input's maximum. At -28 dBm the trim residual of unit 0 (-3.2 mV at tt)
-takes the reading 1.8 dB low.
+input's maximum. At -28 dBm the trim residual of unit 0 (-2.7 mV at tt,
+its reading at -40 dBm) takes the reading 2.3 dB low.
 
 ![Calibrated power sweep at tt](doc/range_tt.png)
 
 The range bench runs at reltol=1e-6, because at 1e-5 a unit read 0.56 dB
 high at -30 dBm. `tests/test_convergence.py` holds a -30 dBm reading at the
 bench setting within 0.05 dB of a run at reltol=1e-7, vntol=1e-8 and 10 ps
-steps. That tolerance makes the range bench take about 27 minutes of one
-core a corner, and sets CI's 43 minutes, above the 30 minutes that CI aims
-at.
+steps. ngspice lowers trtol from 7 to 1 when the logic's XSPICE bridges are
+present, so the whole-IP benches hold it at 7 (`xtrtol`), the setting of
+the convergence case. Range runs at trtol 7 on commit 2860a9d, whose
+circuits are those of c82c149, against the trtol 1 runs of CI on c82c149:
+the readings moved by at most 0.07 mV below 10 mV and 0.031 dB above, with
+the same 38 dB range at tt, ss_cold and ff_hot. In the CI run the range
+bench took 15 to 17 minutes a corner, against 27 at trtol 1.
 
 Three records are made outside CI, each by a make target that writes its
 file in doc/ with the command and the commit that made it. They were made
-on commit e32b859, whose circuits are those of c82c149.
+on commit bd53500, whose circuits and benches are those of 8117783.
 
 | Record | Target | What it holds |
 |---|---|---|
@@ -88,29 +93,31 @@ on commit e32b859, whose circuits are those of c82c149.
 | doc/mismatch.rst | `make mismatch` | cal and trim DAC benches on 40 samples of draw 2 at tt, ss_cold and ff_hot |
 | doc/carrier.rst | `make carrier` | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 
-At the crossings the trimmed error is 1.2 to 3.0 mV with no mismatch, the
-loop gain 44.8 to 49.2 dB, the phase margin 73.5 to 100 degrees, the
-comparator's preamplifier gain 12.9 to 19.2 with every decision right, S11
--15.7 dB at worst (ff, 105 C, 1.98 V, high) and the slope 0.964 to 1.003
-dB/dB. signoff/crossings.toml keeps the mended cases as rows, and CI runs
-it: the trimmed error, the amplifier's loop gain and margin, and the
-comparator's decisions, resolve time and gain at every crossing.
+At the crossings the trimmed error is 1.71 to 3.00 mV with no mismatch,
+the loop gain 44.8 to 49.2 dB, the phase margin 73.7 to 100 degrees, the
+comparator's preamplifier gain 12.9 to 19.2 with every decision right, the
+trim DAC's worst step 1.034 LSB, S11 -15.7 dB at worst (ff, 105 C, 1.98 V,
+high) and the slope 0.965 to 1.005 dB/dB. signoff/crossings.toml keeps the
+mended cases as rows, and CI runs it: the trimmed error, the amplifier's
+loop gain and margin, and the comparator's decisions, resolve time and gain
+at every crossing.
 
-On 40 samples of draw 2 the worst trimmed error is 10.6 mV at tt, 14.7 mV
-at ss_cold and 6.5 mV at ff_hot. One unit is over 8 mV at tt and one at
-ss_cold, unit 0 of sample 20022 both times, whose small untrimmed offset
-ends its search at code 31, below the trim DAC's 31 to 32 step. The trim
-DAC's worst step between adjacent codes is 2.69, 3.29 and 2.30 LSB there
-against a target of 1.25 LSB, and trim_sigma_ratio is 0.102, 0.127 and
-0.087. Both misses are listed in signoff/pending.
+On 40 samples of draw 2 the worst trimmed error is 4.40 mV at tt, 4.22 mV
+at ss_cold and 5.59 mV at ff_hot, and no unit of the 120 exceeds 8 mV. The
+trim DAC's worst step between adjacent codes is 1.104, 1.136 and 1.083 LSB,
+its smallest 0.838, 0.820 and 0.854 LSB, its centre step 0.480 to 0.515
+LSB, and trim_sigma_ratio is 0.088, 0.097 and 0.080. The worst unit (unit
+0 of sample 20014 at ff_hot) lies above the residual budget of its corner,
+because its last trial, at +2.77 mV, was decided as below the threshold;
+the design review's section 5 gives the budget and this case.
 
 A steady carrier during calibration is nulled with the offset. From -34 to
 -26 dBm it moves unit 0's nulled offset across one code boundary (between
 -30 and -28 dBm), and the residual read with the carrier on stays within
-3.15 mV, inside LSB/2, at every level (design review R2). Once the carrier
+3.07 mV, inside LSB/2, at every level (design review R2). Once the carrier
 is removed, a -40 dBm or -34 dBm carrier leaves every unit where the idle
-calibration does (-3.15 mV at tt), -28 dBm leaves unit 0 one code low
-(-9.9 mV), and -20 dBm leaves it 41 mV low. An input below -40 dBm until
+calibration does (-3.08 mV at tt), -28 dBm leaves unit 0 one code low
+(-9.6 mV), and -20 dBm leaves it 42 mV low. An input below -40 dBm until
 READY, as the pin table requires, therefore costs nothing (design review
 R8).
 
@@ -131,7 +138,7 @@ The make targets are listed in the table below.
 | Target | Job |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds |
-| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (about 30 minutes of one core) |
+| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (about 15 minutes of one core) |
 | `make check` | Python packages, logic build, layout, tests, then `signoff run` on every configuration in signoff/, side by side (the CI job) |
 | `make crossings`, `make mismatch`, `make carrier` | the records of section 1 |
 
@@ -162,17 +169,14 @@ items are the following.
   but signoff counts it as met on the schematic only, since the bench's
   loads (bias, trim DACs, mux, amplifier) have no layout. DRC, LVS,
   extraction and the planted layout fault pass.
-- The trim DAC's steps between adjacent codes reach 2.5 LSB at the 31 to
-  32 carry against a target of 1.25 LSB (design review R12). A segmented
-  DAC that met it made the whole-IP runs about eight times slower, so the
-  first-cut binary DAC is kept.
 - The model's agreement figure is the residual of a fit to the same
   transistor points on which it is judged, its range assumes a residual of
   one sign on every unit, and it has no output limit (design review R15,
   R16, R18, R29).
 - The datasheet is not written.
-- The stretch rows for the untrimmed error (5.4 to 57.6 mV) and the
-  temperature drift (1.64 to 1.81 dB) are unmet.
+- The records too long for CI are not made on the model yet.
+- The stretch rows for the untrimmed error (11.3 to 66.2 mV) and the
+  temperature drift (1.65 to 1.82 dB) are unmet.
 
 ## 5. Contents
 
