@@ -360,4 +360,6 @@ lies above its own budget of 4.8 mV. Its waveform shows the last trial at
 threshold. The comparator bench measures the offset sigma at tt only, and
 the threshold inside the IP at ff_hot, with the preamplifier driven by
 the amplifier's steps, is not characterised yet. The nominal ff_hot run
-shows the same sign (its last kept trial at about +0.9 mV).
+shows the same sign (its last kept trial at about +0.9 mV), and the CI
+run of 8117783 reads 4.97 mV at ff_hot sample 8, also just above the
+budget, so the threshold at ff_hot appears shifted by about +1 mV.
