@@ -36,9 +36,9 @@ core is its Magic extraction (capacitance only, 1,492 fF of wiring), and
 the bias, trim DACs, mux, amplifier and comparator are schematics with
 estimated wire loads. Every whole-IP figure is the circuit with the
 calibration logic running in Icarus through d_cosim. The table gives the
-value at tt and the worst over the corners and seeds. The commit after
-8117783 changes this file, the range plot copied from that run and the
-pending list only.
+value at tt and the worst over the corners and seeds. The commits after
+8117783 change this file, the range plot copied from that run, a note in
+the design review's budget and the pending list only.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
