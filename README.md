@@ -165,7 +165,8 @@ that is not met or not built yet, with its reason, and CI prints it. The
 items are the following.
 
 - signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
-  extracted core (-18.5 dB at tt, -17.6 dB at ss_cold, -18.6 dB at ff_hot),
+  extracted core (-18.5 dB at tt, -17.6 dB at ss_cold, -18.6 dB at ff_hot,
+  in the CI run of 8117783),
   but signoff counts it as met on the schematic only, since the bench's
   loads (bias, trim DACs, mux, amplifier) have no layout. DRC, LVS,
   extraction and the planted layout fault pass.
