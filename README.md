@@ -38,7 +38,7 @@ estimated wire loads. Every whole-IP figure is the circuit with the
 calibration logic running in Icarus through d_cosim. The table gives the
 value at tt and the worst over the corners and seeds. The commits after
 8117783 change this file, the range plot copied from that run, a note in
-the design review's budget and the pending list only.
+the design review's budget, one failure note and the pending list only.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
