@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim layout install test sim crossings mismatch carrier check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier records check clean
 
 all: cosim
 
@@ -73,7 +73,7 @@ crossings: install cosim layout
 
 mismatch: install cosim layout
 	mkdir -p build/records
-	status=0; signoff sim signoff/habrad.toml cal trim_dac --samples 40 --seed 2 \
+	status=0; signoff sim signoff/habrad.toml cal trim_dac comparator --samples 40 --seed 2 \
 		--corner tt,ss_cold,ff_hot --out build/records/mismatch \
 		> build/records/mismatch.txt 2>&1 || status=$$?; \
 	cat build/records/mismatch.txt; \
@@ -96,6 +96,20 @@ carrier: install cosim layout
 	$(RECORD) build/records/carrier.txt --title "Carrier during calibration" \
 		--command "make carrier" --commit "$(COMMIT)" > doc/carrier.rst \
 		&& exit $$status
+
+# Long records on the unit model. Each corner is run at -40, 27 and 105 C,
+# and the zero-level draws take their spreads from the runs of
+# `make mismatch`, which must be there from the same commit.
+records: install cosim layout
+	test -d build/records/mismatch/spec/comparator || \
+		{ echo "records: run make mismatch first"; exit 1; }
+	signoff sim signoff/habrad.toml model_sweeps --corner tt,ss_cold,ff_hot \
+		--at temp=-40,27,105 -j 3 --out build/records/model \
+		> build/records/model.txt 2>&1 || { cat build/records/model.txt; exit 1; }
+	cat build/records/model.txt
+	$(PYTHON) -m habrad.model_records build/records/model build/records/mismatch \
+		--out doc --commit "$(COMMIT)" > build/records/model_records.rst
+	cp build/records/model_records.rst doc/model_records.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -1,58 +1,65 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model.py    Detector unit characterisation and model fit
+# model.py    Unit model from block simulations, checked on transistors
 # ============================================================================
 
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.integrate import trapezoid
-from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from habrad import fit  # noqa: E402
+from habrad import fit, raw  # noqa: E402
+from habrad import model as unit_model  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Sweep and limits
+# Sweeps and windows
 # ----------------------------------------------------------------------------
 
 UNITS          = (0, 1, 2)
-TAP_DB         = [0.0, 8.0, 16.0]    # nominal attenuation after TAP0, dB
+TAP_DB         = [0.0, 8.0, 16.0]    # nominal, refers readings to the input
 FREQUENCY      = 1e9                 # Hz
-FIRST_DBM      = -40.0
+VZERO          = 0.4                 # V
+MID_CODE       = 32
+
+# Transistor check: an idle level, then 2 dB steps from below the lowest
+# range start seen at any corner to the top of the swing of unit 2
+CHECK_FIRST    = -32.0
 LAST_DBM       = 12.0
-STEP_DB        = 2.0                 # transistor staircase
-MODEL_STEP_DB  = 0.5
+STEP_DB        = 2.0
 LEVEL_TIME     = 100e-9              # s a level
 WINDOW         = 40e-9               # s, read at the end of each level
 MAX_STEP       = 1e-9                # s
-NUDGE          = 1e-6                # A into VB, for the gate sensitivity
-CODE_MID       = 32
-GAIN_NOMINAL   = 4.5
-RL_NOMINAL     = 18e3                # ohm, detector load
-CL_NOMINAL     = 0.67e-12            # F
-VZERO          = 0.4                 # V
-COMPARATOR     = 3e-3                # V, comparator offset in the residual
 
-# At reltol=1e-5 the AC-coupled gate gathers a numerical charge that reads
-# +0.56 dB high at -30 dBm, so the deck runs at reltol=1e-6 with 1 ns steps,
-# the setting that tests/test_convergence.py holds within 0.05 dB of a
-# converged transient. The gate's mean shift that is still measured and
-# taken out of each reading is the real tail of Rb*Cc with the gate
-# capacitance (tau near 62 ns), which a 100 ns level does not fully settle.
+# Model sweep
+MODEL_FIRST    = -40.0
+MODEL_STEP_DB  = 0.5
 
-# Agreement window: a unit's 2 dB point counts when its transistor response
-# (VOUT-VZERO) is at least 10 mV and VOUT is at most 1.4 V, the top of the
-# output swing, so that the amplifier's clipping is never compared.
-FLOOR          = 10e-3               # V
-CEILING        = 1.4 - VZERO         # V
+# Block sweeps
+GATE_SPAN      = 0.35                # V either side of VB
+GATE_STEP      = 5e-3                # V
+INJECT_TOP     = 30e-6               # A into OUTN0
+INJECT_STEP    = 0.25e-6             # A
+DAC_CODES      = (0, 31, 33, 63)
+
+# Comparator threshold: a staircase up, then down, one strobe a step
+THRESHOLD_SPAN = 3e-3                # V either side of zero
+THRESHOLD_STEP = 0.2e-3              # V
+STROBE_PERIOD  = 200e-9              # s
+
+# The agreement window runs from the response of the transistor composite
+# at its range's lower end up to the output swing, taken as the VOUT where
+# the chain's incremental gain has fallen to half.
+SWING_GAIN     = 0.5
+HANDOVER_UP    = 0.6                 # V, as the range bench
 
 NGSPICE = "ngspice"
 OPENVAF = "openvaf"
@@ -69,124 +76,6 @@ FAULTS = re.compile(
 
 class BenchError(RuntimeError):
     pass
-
-
-# ----------------------------------------------------------------------------
-# Unit equations
-# ----------------------------------------------------------------------------
-# The same equations as model/detector_unit.va. Power is in dBm at RFIN,
-# responses are VOUT-VZERO in volts.
-
-PARAMETERS = ("sensitivity", "knee", "sharpness")
-
-
-def unit_response(dbm, tap_db, sensitivity, knee, sharpness, gain,
-                  offset=0.0, lsb=0.0, code=CODE_MID, centre=0):
-    watts = 1e-3 * np.power(10.0, (np.asarray(dbm, dtype=float) - tap_db) / 10)
-    square = sensitivity * watts
-    output = square * np.power(1 + np.power(square / knee, sharpness),
-                               -0.5 / sharpness)
-    trim = offset + lsb * (code - CODE_MID + 0.5 * centre)
-    return gain * output + trim
-
-
-def fit_unit(table, gain, offsets, start=None, tap_db=TAP_DB):
-    """Least-squares fit of sensitivity, knee and sharpness on the dB error.
-
-    table holds (unit, dbm, response) rows already inside the agreement
-    window, offsets the idle response of each unit and tap_db each unit's
-    attenuation after TAP0. Returns a dict of the three parameters and the
-    largest dB error of the fit.
-    """
-    rows = np.array([(unit, dbm, response) for unit, dbm, response in table],
-                    dtype=float)
-    if rows.ndim != 2 or len(rows) < len(PARAMETERS) + 1:
-        raise BenchError(f"{len(rows)} points in the window are too few "
-                         "for the fit")
-    if np.any(rows[:, 2] <= 0) or not np.all(np.isfinite(rows)):
-        raise BenchError("a fitted response is not positive and finite")
-    units = rows[:, 0].astype(int)
-    taps = np.asarray(tap_db, dtype=float)[units]
-    offset = np.asarray([offsets[unit] for unit in units], dtype=float)
-    dbm, measured = rows[:, 1], rows[:, 2]
-
-    # square law from the lowest point of each unit, knee well above it
-    if start is None:
-        lowest = [np.argmin(np.where(units == unit, dbm, np.inf))
-                  for unit in set(units)]
-        watts = 1e-3 * 10 ** ((dbm[lowest] - taps[lowest]) / 10)
-        sensitivity = float(np.median((measured[lowest] - offset[lowest])
-                                      / (gain * watts)))
-        if not sensitivity > 0:
-            raise BenchError("the lowest responses give no positive "
-                             "square-law sensitivity")
-        start = (sensitivity, 0.3, 1.0)
-
-    def error(logs):
-        sensitivity, knee, sharpness = np.exp(logs)
-        model = unit_response(dbm, taps, sensitivity, knee, sharpness, gain,
-                              offset)
-        with np.errstate(invalid="ignore", divide="ignore"):
-            result = 10 * np.log10(model / measured)
-        return np.where(np.isfinite(result), result, 100.0)
-
-    solution = least_squares(error, np.log(start), method="trf",
-                             bounds=(np.log([1e-3, 1e-4, 0.05]),
-                                     np.log([1e9, 1e2, 20.0])),
-                             x_scale=1.0, xtol=1e-12, ftol=1e-12, gtol=1e-12,
-                             max_nfev=2000)
-    if not solution.success:
-        raise BenchError(f"the model fit did not converge: {solution.message}")
-    values = dict(zip(PARAMETERS, (float(x) for x in np.exp(solution.x))))
-    values["fit_error_db"] = float(np.max(np.abs(error(solution.x))))
-    return values
-
-
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
-def agreement_db(transistor, model):
-    """Largest |dB| of model over transistor at the points in the window.
-
-    Both are {(unit, dbm): response} mappings; every transistor point in the
-    window must have its model point.
-    """
-    worst = None
-    for (unit, dbm), response in sorted(transistor.items()):
-        if not FLOOR <= response <= CEILING:
-            continue
-        key = (unit, round(dbm, 6))
-        if key not in model:
-            raise BenchError(f"the model has no point for unit {unit} at "
-                             f"{dbm:g} dBm")
-        if not model[key] > 0:
-            raise BenchError(f"the model gives {model[key]:.4g} V for unit "
-                             f"{unit} at {dbm:g} dBm")
-        error = abs(10 * math.log10(model[key] / response))
-        worst = error if worst is None else max(worst, error)
-    if worst is None:
-        raise BenchError("no transistor point lies inside the agreement "
-                         "window")
-    return worst
-
-
-def composite_range(model):
-    """Conformance range of the handed-over composite of the model units."""
-    table = [(unit, dbm, response)
-             for (unit, dbm), response in sorted(model.items())]
-    readings = fit.handover(table)
-    dbm = np.array([reading.dbm for reading in readings])
-    referred = fit.referred_db([reading.response for reading in readings],
-                               [reading.unit for reading in readings], TAP_DB)
-    return fit.conformance(dbm, referred, band=1.0).range_db
-
-
-def worse_sign(ranges):
-    """Residual sign that leaves the shorter range, '+' on a tie."""
-    if set(ranges) != {"+", "-"}:
-        raise BenchError("a range is needed for each sign of the residual")
-    return "-" if ranges["-"] < ranges["+"] else "+"
 
 
 # ----------------------------------------------------------------------------
@@ -241,6 +130,7 @@ def simulate(folder, deck, text):
         line = output[output.rfind("\n", 0, fault.start()) + 1:]
         raise BenchError(f"ngspice on {deck}: {line.splitlines()[0].strip()}; "
                          f"see {folder / log}")
+    return output
 
 
 def compile_model(folder):
@@ -255,33 +145,26 @@ def compile_model(folder):
     return target
 
 
-def read_table(path, names, rows=None):
-    """Columns of a wrdata file by vector name, all finite."""
+def read(folder, name, vectors):
+    """Named vectors of a raw file, all finite."""
+    path = folder / name
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise BenchError(f"{path} holds no data")
-    header = [word.lower() for word in lines[0].split()]
     try:
-        data = np.array([[float(word) for word in line.split()]
-                         for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise BenchError(f"{path} holds a value that is not a number") \
-            from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise BenchError(f"{path}: rows do not match the {len(header)} "
-                         "named columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds NaN or infinite values")
-    if rows is not None and len(data) != rows:
-        raise BenchError(f"{path} holds {len(data)} rows, not {rows}")
-    columns = {}
-    for name in names:
-        if name.lower() not in header:
-            raise BenchError(f"{path} has no column {name}")
-        columns[name] = data[:, header.index(name.lower())]
+        data = raw.read(path)
+        columns = {vector: np.real(data.vector(vector)) for vector in vectors}
+        columns["scale"] = np.real(data.scale)
+    except (raw.RawFileError, KeyError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    for vector, values in columns.items():
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise BenchError(f"{path}: {vector} is empty or not finite")
     return columns
+
+
+def point(folder, name, vectors):
+    columns = read(folder, name, vectors)
+    return {vector: float(columns[vector][0]) for vector in vectors}
 
 
 def window_mean(time, values, start, end):
@@ -297,165 +180,32 @@ def window_mean(time, values, start, end):
                  / (grid[-1] - grid[0]))
 
 
+def echoed(output, name):
+    """A figure that a deck echoed as `name = value`."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output,
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {len(found)} values of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    return value
+
+
 # ----------------------------------------------------------------------------
-# Transistor deck
+# Deck parts
 # ----------------------------------------------------------------------------
 
-def levels(step):
-    count = int(round((LAST_DBM - FIRST_DBM) / step)) + 1
-    return [round(FIRST_DBM + step * index, 6) for index in range(count)]
-
-
-def staircase():
-    points = [f"0 {FIRST_DBM:g}"]
-    for index, dbm in enumerate(levels(STEP_DB)[1:], start=1):
-        start = index * LEVEL_TIME
-        points.append(f"{start:.6g} {dbm - STEP_DB:g} "
-                      f"{start + 0.5e-9:.6g} {dbm:g}")
-    return " ".join(points)
+def levels(first, step=STEP_DB, last=LAST_DBM):
+    count = int(round((last - first) / step)) + 1
+    return [round(first + step * index, 6) for index in range(count)]
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
-
-
-def transistor_deck(header, netlist, amplified, vdd, flat=False):
-    stop = len(levels(STEP_DB)) * LEVEL_TIME
-    lines = [
-        "Habrad detector unit characterisation",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "",
-        "* Tighter than the default, because looser tolerances give the",
-        "* excited gate a false rectified bias shift. KLU is faster here.",
-        ".options reltol=1e-6 klu",
-        "",
-        "* " + "-" * 76,
-        "* Supply, bias and port",
-        "* " + "-" * 76,
-        "VSUP  VDD 0 {vdd}",
-        "* 1 Mohm shunt as in the whole-IP fixture",
-        "IBIAS VDD IBIAS 10u",
-        "RIB   VDD IBIAS 1meg",
-        "XBIAS IBIAS VB VBN VBP VDD 0 bias",
-        "",
-        "* Nudges VB in one operating point, for the gate sensitivity",
-        "IVB   0 VB 0",
-        "",
-        "* 50 ohm port whose available power in dBm is the voltage of dbm",
-        "BPORT port_rf 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * "
-        f"sin({2 * math.pi * FREQUENCY:.10g}*time)",
-        "VPAC  port_rf port_src dc 0 ac 1",
-        "RPORT port_src RFIN 50",
-        f"VDBM  dbm 0 pwl({staircase()})",
-        "",
-        "* " + "-" * 76,
-        "* Core and trim DACs",
-        "* " + "-" * 76,
-        "XCORE RFIN VB OUTN0 OUTP0 OUTN1 OUTP1 OUTN2 OUTP2 VDD 0 core",
-    ]
-    for unit in UNITS:
-        for bit, level in enumerate(bits(CODE_MID)):
-            lines.append(f"VT{unit}_{bit} T{unit}_{bit} 0 {level * vdd:g}")
-        lines.append(f"VC{unit}   C{unit} 0 0")
-        pins = " ".join(f"T{unit}_{bit}" for bit in range(6))
-        lines.append(f"XDAC{unit} OUTP{unit} OUTN{unit} {pins} C{unit} VBP "
-                     "VDD 0 trim_dac")
-    lines += ["", "* Estimated wire loads of the analog top"]
-    for unit in UNITS:
-        lines.append(f"CWN{unit} OUTN{unit} 0 40f")
-        lines.append(f"CWP{unit} OUTP{unit} 0 40f")
-    lines += ["", "* " + "-" * 76]
-    if amplified:
-        lines += [
-            "* Selector and zero-level amplifier, one chain a unit",
-            "* " + "-" * 76,
-            "* Each unit drives its own mux and amplifier, selected, so all",
-            "* three are read at once. A unit therefore carries two more",
-            "* mux pairs, switched off, than in the analog top.",
-        ]
-        for chain in UNITS:
-            selects = " ".join(f"S{chain}_{unit}" for unit in UNITS)
-            for unit in UNITS:
-                level = vdd if unit == chain else 0
-                lines.append(f"VS{chain}_{unit} S{chain}_{unit} 0 {level:g}")
-            lines += [
-                f"XMUX{chain} OUTN0 OUTP0 OUTN1 OUTP1 OUTN2 OUTP2 {selects} "
-                f"SELN{chain} SELP{chain} VDD 0 mux",
-                f"XAMP{chain} SELN{chain} SELP{chain} VZERO{chain} "
-                f"VOUT{chain} VBN VDD 0 zero_amp",
-                f"VREF{chain} zero_src{chain} 0 {VZERO:g}",
-                f"RREF{chain} zero_src{chain} VZERO{chain} 1k",
-                f"CL{chain}   VOUT{chain} 0 5p",
-                f"CWN{chain}S SELN{chain} 0 30f",
-                f"CWP{chain}S SELP{chain} 0 30f",
-                f"CWO{chain}  VOUT{chain} 0 50f",
-                "",
-            ]
-    else:
-        lines += [
-            "* Amplifier input resistance in place of zero_amp",
-            "* " + "-" * 76,
-            "VCM   CM 0 1.2",
-        ]
-        for unit in UNITS:
-            lines.append(f"RLN{unit} OUTN{unit} CM 130k")
-            lines.append(f"RLP{unit} OUTP{unit} CM 130k")
-        lines.append("")
-
-    def code(unit, value):
-        return [f"alter VT{unit}_{bit} dc = {level * vdd:g}"
-                for bit, level in enumerate(bits(value))]
-
-    dc = " ".join(dc_vectors(amplified))
-    lines += [
-        "* " + "-" * 76,
-        "* Trim steps and gate sensitivity at DC, then the RF staircase",
-        "* " + "-" * 76,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        f"wrdata dc_{CODE_MID}.txt {dc}",
-    ]
-    for value in (CODE_MID - 1, CODE_MID + 1):
-        lines += code(0, value) + ["op", f"wrdata dc_{value}.txt {dc}"]
-    if amplified:
-        lines.append("alter VS0_0 dc = 0")
-        for value in (CODE_MID - 1, CODE_MID + 1, CODE_MID):
-            lines += code(0, value) + ["op", f"wrdata open_{value}.txt {dc}"]
-    else:
-        lines += code(0, CODE_MID)
-    lines += [f"alter IVB dc = {NUDGE:g}", "op", f"wrdata nudge.txt {dc}",
-              "alter IVB dc = 0"]
-
-    # Tap ratios at the carrier, from the port's small-signal source
-    lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
-    lines += [f"let tap{unit} = mag(v(xcore.tap{unit}))" for unit in UNITS]
-    lines += ["wrdata taps.txt " + " ".join(f"tap{unit}" for unit in UNITS)]
-    if amplified:
-        lines.append(f"alter VS0_0 dc = {vdd:g}")
-    lines += code(0, CODE_MID)
-    saved = " ".join(tran_vectors(amplified, flat))
-    lines += [
-        f"save {saved}",
-        f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
-        f"wrdata tran.txt {saved}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def dc_vectors(amplified):
-    names = ["v(vb)"]
-    names += [f"v({side}{unit})" for unit in UNITS
-              for side in ("outp", "outn")]
-    if amplified:
-        names += [f"v({node}{unit})" for unit in UNITS
-                  for node in ("vout", "vzero")]
-    return names
 
 
 def gate(unit, flat):
@@ -463,224 +213,545 @@ def gate(unit, flat):
     return f"v(xcore.xd{unit}_g1)" if flat else f"v(xcore.xd{unit}.g1)"
 
 
-def tran_vectors(amplified, flat=False):
-    if amplified:
-        names = [f"v({node}{unit})" for unit in UNITS
-                 for node in ("vout", "vzero")]
-    else:
-        names = dc_vectors(False)[1:]
-    names += [gate(unit, flat) for unit in UNITS]
-    return ["v(dbm)"] + names + ["v(vb)"]
+def ruled(title):
+    return ["", "* " + "-" * 76, f"* {title}", "* " + "-" * 76]
 
 
-def response(point, unit, amplified):
-    if amplified:
-        return point[f"v(vout{unit})"] - point[f"v(vzero{unit})"]
-    return GAIN_NOMINAL * (point[f"v(outp{unit})"] - point[f"v(outn{unit})"])
+def supply(vdd, vb_node="VB"):
+    return [
+        "VSUP  VDD 0 {vdd}".replace("{vdd}", f"{vdd:g}"),
+        "IBIAS 0 IBIAS 10u",
+        "RIB   IBIAS 0 1meg",
+        f"XBIAS IBIAS {vb_node} VBN VBP VDD 0 bias",
+    ]
 
 
-def characterise(folder, amplified, flat=False):
-    """Idle response, trim step, gain and staircase readings of the units."""
-    names = dc_vectors(amplified)
+def trim_dacs(vdd, codes, centres):
+    lines = []
+    for unit in UNITS:
+        for bit, level in enumerate(bits(codes[unit])):
+            lines.append(f"VT{unit}_{bit} T{unit}_{bit} 0 {level * vdd:g}")
+        lines.append(f"VC{unit}   C{unit} 0 {centres[unit] * vdd:g}")
+        pins = " ".join(f"T{unit}_{bit}" for bit in range(6))
+        lines.append(f"XDAC{unit} OUTP{unit} OUTN{unit} {pins} C{unit} VBP "
+                     "VDD 0 trim_dac")
+    lines.append("* wire loads of the analog top")
+    for unit in UNITS:
+        lines.append(f"CWN{unit} OUTN{unit} 0 40f")
+        lines.append(f"CWP{unit} OUTP{unit} 0 40f")
+    return lines
 
-    def point(name):
-        columns = read_table(folder / f"{name}.txt", names, rows=1)
-        return {key: float(value[0]) for key, value in columns.items()}
 
-    dc = {value: point(f"dc_{value}")
-          for value in (CODE_MID - 1, CODE_MID, CODE_MID + 1)}
-    idle = {unit: response(dc[CODE_MID], unit, amplified) for unit in UNITS}
-    lsb = (response(dc[CODE_MID + 1], 0, amplified)
-           - response(dc[CODE_MID - 1], 0, amplified)) / 2
-    if not lsb > 0:
-        raise BenchError(f"the trim step is {lsb:.4g} V, not positive")
+def chains(vdd):
+    """One selected mux and amplifier a unit, so all three read at once.
 
-    # Unit 0 with its mux off gives the unloaded trim step, so the gain
-    # includes the source resistance. The stand-in load has the nominal gain.
-    if amplified:
-        opened = {value: point(f"open_{value}")
-                  for value in (CODE_MID - 1, CODE_MID, CODE_MID + 1)}
-        step = ((opened[CODE_MID + 1]["v(outp0)"]
-                 - opened[CODE_MID + 1]["v(outn0)"])
-                - (opened[CODE_MID - 1]["v(outp0)"]
-                   - opened[CODE_MID - 1]["v(outn0)"]))
-        if not step > 0:
-            raise BenchError(f"the unloaded trim step is {step:.4g} V, not "
-                             "positive")
-        gain = 2 * lsb / step
-        reference = opened[CODE_MID]
-    else:
-        gain = GAIN_NOMINAL
-        reference = dc[CODE_MID]
-    common = reference["v(outp0)"]
-
-    # VOUT per volt of gate shift on the excited device alone, from the fall
-    # of OUTN when VB is nudged
-    nudged = point("nudge")
-    rise = nudged["v(vb)"] - reference["v(vb)"]
-    if not rise > 0:
-        raise BenchError(f"the VB nudge moved VB by {rise:.4g} V")
-    sensitivity = gain * (reference["v(outn0)"] - nudged["v(outn0)"]) / rise
-    if not sensitivity > 0:
-        raise BenchError(f"the gate sensitivity is {sensitivity:.4g}, not "
-                         "positive")
-
-    # Attenuation of each tap after TAP0 at the carrier
-    taps = read_table(folder / "taps.txt", [f"tap{unit}" for unit in UNITS])
-    magnitudes = [float(taps[f"tap{unit}"][0]) for unit in UNITS]
-    if not all(value > 0 for value in magnitudes):
-        raise BenchError(f"a tap reads no carrier: {magnitudes}")
-    tap_db = [20 * math.log10(magnitudes[0] / value) for value in magnitudes]
-
-    saved = tran_vectors(amplified, flat)
-    columns = read_table(folder / "tran.txt", ["time"] + saved)
-    time = columns["time"]
-    if time.size < 100 or np.any(np.diff(time) <= 0):
-        raise BenchError("tran.txt holds no rising time scale")
-    waves = {unit: response(columns, unit, amplified) for unit in UNITS}
-    raw, readings, shifts = {}, {}, {}
-    for index, dbm in enumerate(levels(STEP_DB)):
-        end = (index + 1) * LEVEL_TIME
-        start = end - WINDOW
-        level = window_mean(time, columns["v(dbm)"], start, end)
-        if abs(level - dbm) > 1e-3:
-            raise BenchError(f"the staircase reads {level:.4g} dBm where "
-                             f"{dbm:g} dBm is due")
-        bias = window_mean(time, columns["v(vb)"], start, end)
+    A unit therefore carries two more mux pairs, switched off, than in the
+    analog top.
+    """
+    lines = []
+    for chain in UNITS:
+        selects = " ".join(f"S{chain}_{unit}" for unit in UNITS)
         for unit in UNITS:
-            key = (unit, dbm)
-            raw[key] = window_mean(time, waves[unit], start, end)
-            gate_mean = window_mean(time, columns[gate(unit, flat)], start,
-                                    end)
+            level = vdd if unit == chain else 0
+            lines.append(f"VS{chain}_{unit} S{chain}_{unit} 0 {level:g}")
+        lines += [
+            f"XMUX{chain} OUTN0 OUTP0 OUTN1 OUTP1 OUTN2 OUTP2 {selects} "
+            f"SELN{chain} SELP{chain} VDD 0 mux",
+            f"XAMP{chain} SELN{chain} SELP{chain} VZERO{chain} "
+            f"VOUT{chain} VBN VDD 0 zero_amp",
+            f"VREF{chain} zero_src{chain} 0 {VZERO:g}",
+            f"RREF{chain} zero_src{chain} VZERO{chain} 1k",
+            f"CREF{chain} VZERO{chain} 0 100p",
+            f"CL{chain}   VOUT{chain} 0 5p",
+            f"CWN{chain}S SELN{chain} 0 30f",
+            f"CWP{chain}S SELP{chain} 0 30f",
+            f"CWO{chain}  VOUT{chain} 0 50f",
+        ]
+    return lines
 
-            # Through the linear Rb the mean gate voltage equals VB once
-            # settled. What is left is the false rectified shift of the
-            # integration and the tail of the 50 ns gate coupling, both
-            # removed to first order.
-            shifts[key] = gate_mean - bias
-            readings[key] = raw[key] - sensitivity * shifts[key]
-    return {"idle": idle, "lsb": lsb, "gain": gain, "common": common,
-            "gate_sensitivity": sensitivity, "tap_db": tap_db, "raw": raw,
-            "readings": readings, "shifts": shifts}
+
+def alter_code(unit, code, vdd):
+    return [f"alter VT{unit}_{bit} dc = {level * vdd:g}"
+            for bit, level in enumerate(bits(code))]
+
+
+CORE = "XCORE RFIN VB OUTN0 OUTP0 OUTN1 OUTP1 OUTN2 OUTP2 VDD 0 core"
 
 
 # ----------------------------------------------------------------------------
-# Model deck
+# Block simulations
 # ----------------------------------------------------------------------------
 
-def model_deck(osdi, values, sets, tap_db=TAP_DB):
-    lines = [
-        "Habrad detector unit model sweep",
-        "VDBM dbm 0 0",
-        "",
-    ]
-    for name, offsets in sets.items():
-        for unit in UNITS:
-            lines.append(
-                f"N{name}{unit} dbm outp_{name}{unit} outn_{name}{unit} 0 "
-                f"unit tap_db={tap_db[unit]:.6g} offset={offsets[unit]:.9g}")
-    lines += [
-        "",
-        ".model unit detector_unit",
-        f"+ sensitivity = {values['sensitivity']:.9g}",
-        f"+ knee        = {values['knee']:.9g}",
-        f"+ sharpness   = {values['sharpness']:.9g}",
-        f"+ gain        = {values['gain']:.9g}",
-        f"+ lsb         = {values['lsb']:.9g}",
-        f"+ common      = {values['common']:.9g}",
-        f"+ rout        = {RL_NOMINAL:.9g}",
-        f"+ cout        = {CL_NOMINAL:.9g}",
-        "",
-        ".control",
-        f"pre_osdi {osdi.name}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc VDBM {FIRST_DBM:g} {LAST_DBM:g} {MODEL_STEP_DB:g}",
-        "wrdata model.txt " + " ".join(model_vectors(sets)),
-        ".endc",
-        ".end",
-        "",
-    ]
+def chain_vectors():
+    names = ["v(vb)"]
+    names += [f"v({node}{unit})" for unit in UNITS
+              for node in ("outn", "outp", "vout", "vzero")]
+    return names
+
+
+def blocks_deck(header, netlist, vdd, flat):
+    """Operating points, trim steps, chain transfer and gate coupling."""
+    vectors = " ".join(chain_vectors())
+    gates = " ".join(gate(unit, flat) for unit in UNITS)
+    lines = ["Habrad unit model: operating points, trim DAC, chain, coupling",
+             f'.include "{header}"', f'.include "{netlist}"',
+             ".options reltol=1e-6 klu"]
+    lines += ruled("Supply, bias and port")
+    lines += supply(vdd)
+    lines += ["VPORT port_src 0 dc 0 ac 1", "RPORT port_src RFIN 50"]
+    lines += ruled("Core, trim DACs at code 32 and amplifier chains")
+    lines += [CORE] + trim_dacs(vdd, {u: MID_CODE for u in UNITS},
+                                {u: 0 for u in UNITS}) + chains(vdd)
+    lines += ["IINJ OUTN0 0 0"]
+    lines += ruled("Runs") + [".control", "op", f"write op.raw {vectors}"]
+    for code in DAC_CODES:
+        lines += alter_code(0, code, vdd)
+        lines += ["op", f"write dac_{code}.raw {vectors}"]
+    lines += alter_code(0, MID_CODE, vdd)
+    lines += [f"alter VC0 dc = {vdd:g}", "op", f"write centre.raw {vectors}",
+              "alter VC0 dc = 0",
+              f"dc IINJ 0 {INJECT_TOP:g} {INJECT_STEP:g}",
+              f"write inject.raw {vectors}",
+              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              f"write coupling.raw {gates}",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def model_vectors(sets):
-    return [f"v({side}_{name}{unit})" for name in sets for unit in UNITS
-            for side in ("outp", "outn")]
+def drain_deck(header, netlist, vdd, vb, outn):
+    """Excited device current against its gate, drain held at its point."""
+    lines = ["Habrad unit model: drain current of the excited device",
+             f'.include "{header}"', f'.include "{netlist}"',
+             ".options reltol=1e-6 klu"]
+    lines += ruled("Supply, gate bias and held drain")
+    lines += [f"VSUP  VDD 0 {vdd:g}", f"VVB   VB 0 {vb:.9g}",
+              f"VHOLD OUTN0 0 {outn:.9g}", "RPORT RFIN 0 50", CORE]
+    lines += ruled("Sweep") + [
+        ".control",
+        "* the device is off with its gate at 0 V, the zero of its current",
+        "alter VVB dc = 0", "op", "write off.raw i(vhold)",
+        f"dc VVB {vb - GATE_SPAN:.9g} {vb + GATE_SPAN + GATE_STEP / 2:.9g} "
+        f"{GATE_STEP:g}",
+        "write drain.raw i(vhold)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def model_readings(folder, sets, gain):
-    names = model_vectors(sets)
-    sweep = levels(MODEL_STEP_DB)
-    columns = read_table(folder / "model.txt", ["v-sweep"] + names,
-                         rows=len(sweep))
-    if np.max(np.abs(columns["v-sweep"] - sweep)) > 1e-6:
-        raise BenchError("model.txt does not hold the 0.5 dB sweep")
+def threshold_levels():
+    half = int(round(THRESHOLD_SPAN / THRESHOLD_STEP))
+    up = [THRESHOLD_STEP * k for k in range(-half, half + 1)]
+    return up + up[::-1]
+
+
+def comparator_deck(header, netlist, vdd):
+    """Comparator decisions over a slow staircase, up and then down."""
+    steps = threshold_levels()
+    points = ["0 0"]
+    for index, level in enumerate(steps):
+        # the input moves 10 ns after the strobe before ends
+        start = 2 * STROBE_PERIOD + index * STROBE_PERIOD - 120e-9
+        points.append(f"{start:.6g} {points[-1].split()[-1]} "
+                      f"{start + 1e-9:.6g} {level:.6g}")
+    stop = 2 * STROBE_PERIOD + len(steps) * STROBE_PERIOD
+    lines = ["Habrad unit model: comparator threshold",
+             f'.include "{header}"', f'.include "{netlist}"',
+             ".options reltol=1e-5"]
+    lines += ruled("Supply, bias and inputs")
+    lines += supply(vdd)
+    lines += [
+        "* INN is VZERO behind 1 kohm and 100 pF, INP the amplifier output",
+        f"VZERO ZSRC 0 {VZERO:g}", "RZERO ZSRC INN 1k", "CZERO INN 0 100p",
+        f"VBASE BASE 0 {VZERO:g}",
+        "VSTEP PSRC BASE pwl(" + " ".join(points) + ")",
+        "ROUT  PSRC INP 1k", "COUT  INP 0 5p",
+        "* strobe high for 50 ns in each 200 ns, as from the logic",
+        f"VSTR  STRS 0 pulse(0 {vdd:g} 20n 1n 1n 49n {STROBE_PERIOD:g})",
+        "RSTR  STRS STROBE 200",
+        "XCMP  INP INN STROBE DECISION VBP VDD 0 comparator",
+        "CDEC  DECISION 0 5f"]
+    lines += ruled("Run") + [
+        ".control",
+        "save v(decision) v(inp) v(inn) v(strobe)",
+        f"tran 1n {stop:.6g} 0 1n",
+        "write comparator.raw v(decision) v(inp) v(inn) v(strobe)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def threshold(folder, vdd):
+    """Mean of the thresholds met going up and going down, in volts."""
+    columns = read(folder, "comparator.raw",
+                   ["v(decision)", "v(inp)", "v(inn)"])
+    time = columns["scale"]
+    steps = threshold_levels()
+    decisions, inputs = [], []
+    for index in range(len(steps)):
+        # read just before the strobe falls
+        at = 2 * STROBE_PERIOD + index * STROBE_PERIOD + 68e-9
+        decisions.append(np.interp(at, time, columns["v(decision)"]))
+        inputs.append(np.interp(at, time, columns["v(inp)"])
+                      - np.interp(at, time, columns["v(inn)"]))
+    decisions = np.array(decisions) > vdd / 2
+    inputs = np.array(inputs)
+    half = len(steps) // 2
+    found = []
+    for sequence, values in ((decisions[:half], inputs[:half]),
+                             (decisions[half:][::-1], inputs[half:][::-1])):
+        flips = np.flatnonzero(np.diff(sequence.astype(int)))
+        if len(flips) != 1 or sequence[0] or not sequence[-1]:
+            raise BenchError("the comparator's decisions over the "
+                             "staircase do not turn high exactly once")
+        k = flips[0]
+        found.append((values[k] + values[k + 1]) / 2)
+    return float(np.mean(found)), float(found[0] - found[1])
+
+
+# ----------------------------------------------------------------------------
+# Transistor calibration and check
+# ----------------------------------------------------------------------------
+
+def cal_deck(header, netlist, folder):
+    """benches/cal.sp with its includes written out for this folder."""
+    def expand(path):
+        text = path.read_text()
+
+        def include(match):
+            target = (path.parent / match.group(1).strip('"')).resolve()
+            if target.suffix == ".inc":
+                return expand(target)
+            return f'.include "{target}"'
+        return re.sub(r"(?im)^\.include\s+(\S+)\s*$", include, text)
+
+    logic = ROOT / "build" / "cosim" / "habrad_cal.vvp"
+    if not logic.is_file():
+        raise BenchError(f"no compiled logic at {logic}; run make cosim")
+    shutil.copy(logic, folder / "habrad_cal.vvp")
+    deck = expand(ROOT / "benches" / "cal.sp")
+    deck = deck.replace("$ROOT/build/cosim/habrad_cal.vvp", "./habrad_cal.vvp")
+    if "$ROOT" in deck:
+        raise BenchError("benches/cal.sp names $ROOT where no logic is")
+    title, body = deck.split("\n", 1)
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
+                      body])
+
+
+def calibrate(folder, header, netlist):
+    """Codes and trimmed residuals of the whole IP's own calibration."""
+    output = simulate(folder, "cal.sp", cal_deck(header, netlist, folder))
+    codes = {unit: int(round(echoed(output, f"code{unit}"))) for unit in UNITS}
+    residuals = {unit: echoed(output, f"trimmed{unit}_mv") * 1e-3
+                 for unit in UNITS}
+    if not all(0 <= code <= 63 for code in codes.values()):
+        raise BenchError(f"the calibration ended at codes {codes}")
+    return codes, residuals
+
+
+def staircase(first):
+    points = ["0 -200"]
+    for index, dbm in enumerate(levels(first), start=1):
+        start = index * LEVEL_TIME
+        points.append(f"{start:.6g} {points[-1].split()[-1]} "
+                      f"{start + 0.5e-9:.6g} {dbm:g}")
+    return " ".join(points)
+
+
+def check_vectors(flat):
+    names = [f"v({node}{unit})" for unit in UNITS
+             for node in ("vout", "vzero")]
+    return ["v(dbm)", "v(vb)"] + names + [gate(unit, flat) for unit in UNITS]
+
+
+def check_deck(header, netlist, vdd, flat, codes):
+    """The calibrated chain over the staircase, the three units at once."""
+    stop = (len(levels(CHECK_FIRST)) + 1) * LEVEL_TIME
+    saved = " ".join(check_vectors(flat))
+    lines = ["Habrad unit model: transistor check of the calibrated chain",
+             f'.include "{header}"', f'.include "{netlist}"',
+             "* Tighter than the default, because looser tolerances give the",
+             "* excited gate a false rectified bias shift. KLU is faster here.",
+             ".options reltol=1e-6 klu"]
+    lines += ruled("Supply, bias and port")
+    lines += supply(vdd)
+    lines += [
+        "* 50 ohm port whose available power in dBm is the voltage of dbm",
+        "BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * "
+        f"sin({2 * math.pi * FREQUENCY:.10g}*time)",
+        "RPORT port_src RFIN 50",
+        f"VDBM  dbm 0 pwl({staircase(CHECK_FIRST)})"]
+    lines += ruled("Core, calibrated trim DACs and amplifier chains")
+    lines += [CORE] + trim_dacs(vdd, codes, {u: 1 for u in UNITS})
+    lines += chains(vdd)
+    lines += ruled("Run") + [
+        ".control", f"save {saved}",
+        f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+        f"write check.raw {saved}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_readings(folder, flat, gate_sensitivity):
+    """Idle and staircase readings of VOUT-VZERO a unit.
+
+    Through the linear Rb the mean gate voltage equals VB once settled. The
+    rest is the tail of the 50 ns gate coupling after each step, which a
+    100 ns level does not fully settle, so it is taken out to first order.
+    """
+    saved = check_vectors(flat)
+    columns = read(folder, "check.raw", saved)
+    time = columns["scale"]
+    if time.size < 100 or np.any(np.diff(time) <= 0):
+        raise BenchError("check.raw holds no rising time scale")
+    idle, readings, shifts = {}, {}, {}
+    for unit in UNITS:
+        wave = columns[f"v(vout{unit})"] - columns[f"v(vzero{unit})"]
+        idle[unit] = window_mean(time, wave, LEVEL_TIME - WINDOW, LEVEL_TIME)
+        for index, dbm in enumerate(levels(CHECK_FIRST), start=1):
+            end = (index + 1) * LEVEL_TIME
+            start = end - WINDOW
+            level = window_mean(time, columns["v(dbm)"], start, end)
+            if abs(level - dbm) > 1e-3:
+                raise BenchError(f"the staircase reads {level:.4g} dBm "
+                                 f"where {dbm:g} dBm is due")
+            shift = (window_mean(time, columns[gate(unit, flat)], start, end)
+                     - window_mean(time, columns["v(vb)"], start, end))
+            shifts[(unit, dbm)] = shift
+            readings[(unit, dbm)] = (window_mean(time, wave, start, end)
+                                     - gate_sensitivity * shift)
+    return idle, readings, shifts
+
+
+# ----------------------------------------------------------------------------
+# Model card from the block simulations
+# ----------------------------------------------------------------------------
+
+def response_at(values, unit):
+    return values[f"v(vout{unit})"] - values[f"v(vzero{unit})"]
+
+
+def model_card(folder, temp, drain, flat):
+    vectors = chain_vectors()
+    op = point(folder, "op.raw", vectors)
+    dac = {code: point(folder, f"dac_{code}.raw", vectors)
+           for code in DAC_CODES}
+    dac[MID_CODE] = op
+    centred = point(folder, "centre.raw", vectors)
+
+    # trim DAC at the end of the search, and across its span
+    lsb = (response_at(dac[33], 0) - response_at(dac[31], 0)) / 2
+    span_lsb = (response_at(dac[63], 0) - response_at(dac[0], 0)) / 63
+    centre_step = response_at(centred, 0) - response_at(op, 0)
+    if not (lsb > 0 and span_lsb > 0 and centre_step > 0):
+        raise BenchError(f"the trim DAC gives lsb {lsb:.4g} V, span "
+                         f"{span_lsb:.4g} V and centre {centre_step:.4g} V")
+
+    # chain transfer from a current drawn out of OUTN0
+    inject = read(folder, "inject.raw", vectors)
+    current = inject["scale"]
+    outputs = ((inject["v(outp0)"] - inject["v(outn0)"])
+               - (op["v(outp0)"] - op["v(outn0)"]))
+    responses = ((inject["v(vout0)"] - inject["v(vzero0)"])
+                 - response_at(op, 0))
+    try:
+        chain = unit_model.fit_chain(current, outputs, responses,
+                                     vzero=op["v(vzero0)"])
+    except unit_model.ModelError as error:
+        raise BenchError(str(error)) from None
+    slope = np.gradient(responses, current)
+    fallen = np.flatnonzero(slope < SWING_GAIN * slope[0])
+    if fallen.size == 0:
+        raise BenchError("the chain sweep never reaches the output swing")
+    swing_edge = float(inject["v(vout0)"][fallen[0]])
+
+    # gate coupling at the carrier, per volt of port source
+    coupling_run = raw.read(folder / "coupling.raw")
+    coupling = [float(abs(coupling_run.vector(gate(unit, flat))[0]))
+                for unit in UNITS]
+    if not all(value > 0 for value in coupling):
+        raise BenchError(f"a gate reads no carrier: {coupling}")
+
+    # excited device
+    off = point(folder, "off.raw", ["i(vhold)"])["i(vhold)"]
+    try:
+        device = unit_model.fit_drain(drain["scale"],
+                                      off - drain["i(vhold)"], temp)
+    except unit_model.ModelError as error:
+        raise BenchError(str(error)) from None
+
+    unit = unit_model.Unit(
+        vb=op["v(vb)"], vt=device["vt"], slope=device["slope"],
+        ispec=device["ispec"], theta=device["theta"], rl=chain["rl"],
+        common=op["v(outp0)"], gain=chain["gain"], swing=chain["swing"],
+        sharpness=chain["sharpness"], lsb=lsb, centre_step=centre_step,
+        temp=temp, vzero=op["v(vzero0)"]).check()
+    untrimmed = {u: response_at(op, u) for u in UNITS}
+    extra = {"span_lsb": span_lsb, "swing_edge": swing_edge,
+             "drain_fit_error": device["fit_error"],
+             "chain_fit_error": chain["fit_error"]}
+    return unit, coupling, untrimmed, extra
+
+
+def gate_sensitivity(unit):
+    """VOUT per volt of mean gate shift on the excited device alone."""
+    ut = unit_model.thermal_voltage(unit.temp)
+    args = (unit.vt, unit.slope, unit.ispec, unit.theta, ut)
+    delta = 1e-4
+    gm = (unit_model.drain(unit.vb + delta, *args)
+          - unit_model.drain(unit.vb - delta, *args)) / (2 * delta)
+    return float(unit.gain * unit.rl * gm)
+
+
+# ----------------------------------------------------------------------------
+# Model sweep
+# ----------------------------------------------------------------------------
+
+def model_deck(osdi, unit, couplings, sets):
+    lines = ["Habrad detector unit model sweep", "VDBM dbm 0 0",
+             f"VZ   vzero 0 {unit.vzero:.9g}", ""]
+    for name, instances in sets.items():
+        for index in UNITS:
+            offset, code, centre = instances[index]
+            lines.append(
+                f"N{name}{index} dbm outp_{name}{index} outn_{name}{index} "
+                f"vout_{name}{index} vzero 0 unit "
+                f"coupling={couplings[name][index]:.9g} offset={offset:.9g} "
+                f"code={code} centre={centre}")
+    lines += ["", ".model unit detector_unit"]
+    for name in ("vb", "vt", "slope", "ispec", "theta", "rl", "cl", "common",
+                 "gain", "swing", "sharpness", "lsb", "centre_step",
+                 "rsource"):
+        lines.append(f"+ {name:<11} = {getattr(unit, name):.12g}")
+    names = " ".join(f"v(vout_{name}{index})" for name in sets
+                     for index in UNITS)
+    lines += ["", ".control", f"pre_osdi {osdi.name}",
+              f"option temp={unit.temp:g}",
+              f"dc VDBM {MODEL_FIRST:g} {LAST_DBM:g} {MODEL_STEP_DB:g}",
+              f"write model.raw {names}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_readings(folder, unit, couplings, sets):
+    names = [f"v(vout_{name}{index})" for name in sets for index in UNITS]
+    columns = read(folder, "model.raw", names)
+    sweep = levels(MODEL_FIRST, MODEL_STEP_DB)
+    if columns["scale"].size != len(sweep) \
+            or np.max(np.abs(columns["scale"] - sweep)) > 1e-6:
+        raise BenchError("model.raw does not hold the 0.5 dB sweep")
     readings = {}
-    for name in sets:
-        readings[name] = {
-            (unit, dbm): float(gain * (columns[f"v(outp_{name}{unit})"][index]
-                                       - columns[f"v(outn_{name}{unit})"]
-                                       [index]))
-            for unit in UNITS for index, dbm in enumerate(sweep)}
+    for name, instances in sets.items():
+        readings[name] = {}
+        for index in UNITS:
+            values = columns[f"v(vout_{name}{index})"] - unit.vzero
+            mirror = unit_model.response(unit, np.array(sweep),
+                                         couplings[name][index],
+                                         *instances[index])
+            if np.max(np.abs(values - mirror)) > 1e-6 + 1e-5 * np.max(
+                    np.abs(mirror)):
+                raise BenchError(f"the Verilog-A model and its Python "
+                                 f"mirror differ on unit {index}")
+            for dbm, value in zip(sweep, values):
+                readings[name][(index, dbm)] = float(value)
     return readings
 
 
 # ----------------------------------------------------------------------------
-# Run records
+# Figures
 # ----------------------------------------------------------------------------
 
-def write_parameters(path, corner, values, measured, signs):
-    rows = [
-        ("corner",            corner,                           ""),
-        ("vdd",               f"{values['vdd']:g}",             "V"),
-        ("temp",              f"{values['temp']:g}",            "C"),
-        ("load",              values["load"],                   ""),
-        ("sensitivity",       f"{values['sensitivity']:.6g}",   "V/W"),
-        ("knee",              f"{values['knee']:.6g}",          "V"),
-        ("sharpness",         f"{values['sharpness']:.6g}",     ""),
-        ("gain",              f"{values['gain']:.6g}",          "V/V"),
-        ("lsb",               f"{values['lsb']:.6g}",           "V"),
-        ("common",            f"{values['common']:.6g}",        "V"),
-        ("rout",              f"{RL_NOMINAL:.6g}",              "ohm"),
-        ("cout",              f"{CL_NOMINAL:.6g}",              "F"),
-    ]
-    rows += [(f"tap_db_{unit}", f"{measured['tap_db'][unit]:.4f}", "dB")
-             for unit in UNITS]
-    rows += [(f"offset_idle_{unit}", f"{measured['idle'][unit]:.6g}", "V")
-             for unit in UNITS]
-    rows += [
-        ("offset_residual",   f"{values['residual']:.6g}",      "V"),
-        ("residual_sign",     signs,                            ""),
-        ("fit_error_db",      f"{values['fit_error_db']:.4g}",  "dB"),
-        ("gate_sensitivity",  f"{measured['gate_sensitivity']:.6g}", "V/V"),
-        ("correction_db",     f"{values['correction_db']:.4g}", "dB"),
-        ("agreement_db",      f"{values['agreement_db']:.4g}",  "dB"),
-        ("range_db",          f"{values['range_db']:.4g}",      "dB"),
-    ]
-    width = max(len(name) for name, _, _ in rows)
-    text = "".join(f"{name:<{width}}  {value:<14} {unit}".rstrip() + "\n"
-                   for name, value, unit in rows)
-    path.write_text(text)
+def composite(readings, step):
+    table = [(unit, dbm, value) for (unit, dbm), value
+             in sorted(readings.items())
+             if math.isclose((dbm - MODEL_FIRST) / step,
+                             round((dbm - MODEL_FIRST) / step), abs_tol=1e-9)]
+    chosen = fit.handover(table, HANDOVER_UP)
+    dbm = np.array([reading.dbm for reading in chosen])
+    referred = fit.referred_db([reading.response for reading in chosen],
+                               [reading.unit for reading in chosen], TAP_DB)
+    return chosen, fit.conformance(dbm, referred, band=1.0)
 
 
-def write_levels(path, measured, model):
-    lines = [f"{'unit':>4}  {'dbm':>6}  {'raw_v':>12}  {'gate_shift_v':>12}  "
-             f"{'transistor_v':>12}  {'model_v':>12}  {'error_db':>8}"]
-    for (unit, dbm), value in sorted(measured["readings"].items()):
-        estimate = model[(unit, round(dbm, 6))]
+def agreement(transistor, model, floor, ceiling):
+    """Worst |dB| of model over transistor inside the window, and where."""
+    worst = None
+    for (unit, dbm), value in sorted(transistor.items()):
+        if value < floor or value + VZERO > ceiling:
+            continue
+        estimate = model.get((unit, dbm))
+        if estimate is None:
+            raise BenchError(f"the model has no point for unit {unit} at "
+                             f"{dbm:g} dBm")
+        if not estimate > 0:
+            raise BenchError(f"the model gives {estimate:.4g} V for unit "
+                             f"{unit} at {dbm:g} dBm")
+        error = 10 * math.log10(estimate / value)
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, unit, dbm)
+    if worst is None:
+        raise BenchError("no transistor point lies inside the agreement "
+                         "window")
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def write_card(path, corner, unit, coupling, extra, rows):
+    lines = [f"{'corner':<18} {corner}"]
+    for name, value in vars(unit).items():
+        lines.append(f"{name:<18} {value:.6g}")
+    for index in UNITS:
+        lines.append(f"{f'coupling_{index}':<18} {coupling[index]:.6g}")
+    for name, value in list(extra.items()) + rows:
+        text = f"{value:.6g}" if isinstance(value, float) else str(value)
+        lines.append(f"{name:<18} {text}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_levels(path, check, shifts, model, floor, ceiling):
+    lines = [f"{'unit':>4}  {'dbm':>6}  {'gate_shift_v':>12}  "
+             f"{'transistor_v':>12}  {'model_v':>12}  {'error_db':>8}  "
+             "judged"]
+    for (unit, dbm), value in sorted(check.items()):
+        estimate = model[(unit, dbm)]
         error = 10 * math.log10(estimate / value) \
             if value > 0 and estimate > 0 else float("nan")
-        lines.append(f"{unit:>4}  {dbm:>6g}  "
-                     f"{measured['raw'][(unit, dbm)]:>12.6g}  "
-                     f"{measured['shifts'][(unit, dbm)]:>12.4g}  "
-                     f"{value:>12.6g}  {estimate:>12.6g}  {error:>8.4f}")
+        judged = "yes" if floor <= value and value + VZERO <= ceiling \
+            else "no"
+        lines.append(f"{unit:>4}  {dbm:>6g}  {shifts[(unit, dbm)]:>12.4g}  "
+                     f"{value:>12.6g}  {estimate:>12.6g}  {error:>8.4f}  "
+                     f"{judged}")
     path.write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+
+def drawn_core(netlist):
+    """Whether the netlist holds the drawn core, after checking its cells.
+
+    A drawn core comes as one flat subcircuit, whose inner nets are named
+    as xd0_g1 where the schematic has xd0.g1.
+    """
+    text = netlist.read_text()
+    for cell in ("core", "trim_dac", "mux", "zero_amp", "comparator",
+                 "bias"):
+        if not re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", text):
+            raise BenchError(f"{netlist} holds no subcircuit {cell}")
+    return re.search(r"(?im)^\s*\.subckt\s+core\s(?:(?!^\s*\.ends).)*"
+                     r"\bxd0_g1\b", text, re.S) is not None
+
+
+def block_card(folder, header, netlist, vdd, temp, flat):
+    """Block simulations at the corner and the model card they give."""
+    simulate(folder, "blocks.sp", blocks_deck(header, netlist, vdd, flat))
+    op = point(folder, "op.raw", chain_vectors())
+    simulate(folder, "drain.sp", drain_deck(header, netlist, vdd,
+                                            op["v(vb)"], op["v(outn0)"]))
+    drain = read(folder, "drain.raw", ["i(vhold)"])
+    card = model_card(folder, temp, drain, flat)
+    simulate(folder, "comparator.sp", comparator_deck(header, netlist, vdd))
+    return card
+
 
 def bench():
     folder = Path(setting("SIGNOFF_DIR")).resolve()
@@ -692,69 +763,90 @@ def bench():
     temp = number("SIGNOFF_TEMP")
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # The real amplifier loads the units once the netlist holds it
-    amplified = re.search(r"(?im)^\s*\.subckt\s+zero_amp\s",
-                          netlist.read_text()) is not None
-    if not amplified and (ROOT / "ip" / "zero_amp.spice").is_file():
-        raise BenchError(f"{netlist} holds no zero_amp, though "
-                         "ip/zero_amp.spice exists")
-
-    # A drawn core comes as one flat subcircuit, whose inner nets are named
-    # as xd0_g1 where the schematic has xd0.g1
-    flat = re.search(r"(?im)^\s*\.subckt\s+core\s(?:(?!^\s*\.ends).)*\bxd0_g1\b",
-                     netlist.read_text(), re.S) is not None
-
+    flat = drawn_core(netlist)
     osdi = compile_model(folder)
-    simulate(folder, "transistor.sp",
-             transistor_deck(header, netlist, amplified, vdd, flat))
-    measured = characterise(folder, amplified, flat)
+    unit, coupling, untrimmed, extra = block_card(folder, header, netlist,
+                                                  vdd, temp, flat)
+    level, hysteresis = threshold(folder, vdd)
 
-    # fit inside the agreement window
-    inside = [(unit, dbm, value)
-              for (unit, dbm), value in measured["readings"].items()
-              if FLOOR <= value <= CEILING]
-    # The model follows the measured taps, while its readings are referred
-    # to the input by the nominal ratios, as the product's are.
-    values = fit_unit(inside, measured["gain"], measured["idle"],
-                      tap_db=measured["tap_db"])
-    values.update(gain=measured["gain"], lsb=measured["lsb"],
-                  common=measured["common"], vdd=vdd, temp=temp,
-                  load="zero_amp" if amplified else "130 kohm to 1.2 V")
+    # calibration on transistors, then the calibrated chain
+    codes, residuals = calibrate(folder, header, netlist)
+    simulate(folder, "check.sp", check_deck(header, netlist, vdd, flat,
+                                            codes))
+    idle, check, shifts = check_readings(folder, flat,
+                                         gate_sensitivity(unit))
 
-    # The residual takes either sign, and the worse range is kept
-    residual = measured["lsb"] / 2 + COMPARATOR
-    sets = {"a": measured["idle"],
-            "p": {unit: residual for unit in UNITS},
-            "n": {unit: -residual for unit in UNITS}}
-    simulate(folder, "model.sp",
-             model_deck(osdi, values, sets, measured["tap_db"]))
-    model = model_readings(folder, sets, measured["gain"])
+    # search on the model, and the model at the transistors' codes
+    searched = {index: unit_model.search(unit, untrimmed[index], level)
+                for index in UNITS}
+    sets = {
+        "t": {index: (unit_model.offset_for(unit, residuals[index],
+                                            codes[index]), codes[index], 1)
+              for index in UNITS},
+        "m": {index: (untrimmed[index], searched[index][0], 1)
+              for index in UNITS},
+    }
+    couplings = {name: coupling for name in sets}
+    simulate(folder, "model.sp", model_deck(osdi, unit, couplings, sets))
+    model = model_readings(folder, unit, couplings, sets)
 
-    values["agreement_db"] = agreement_db(measured["readings"], model["a"])
-    ranges = {"+": composite_range(model["p"]),
-              "-": composite_range(model["n"])}
-    sign = worse_sign(ranges)
-    values["range_db"] = ranges[sign]
-    values["residual"] = residual if sign == "+" else -residual
-    values["correction_db"] = max(
-        abs(10 * math.log10(value / measured["raw"][key]))
-        for key, value in measured["readings"].items()
-        if FLOOR <= value <= CEILING)
-    write_parameters(folder / "model_params.txt", corner, values, measured,
-                     f"{sign} (range {ranges['+']:g} dB with +, "
-                     f"{ranges['-']:g} dB with -)")
-    write_levels(folder / "model_levels.txt", measured, model["a"])
-    return values
+    # ranges and agreement
+    chosen, transistor_range = composite(check, STEP_DB)
+    floor = next(reading.response for reading in chosen
+                 if reading.dbm == transistor_range.first_dbm)
+    ceiling = extra["swing_edge"]
+    error, worst_unit, worst_dbm = agreement(check, model["t"], floor,
+                                             ceiling)
+    _, model_range_2db = composite(model["t"], STEP_DB)
+    _, model_range = composite(model["m"], MODEL_STEP_DB)
+
+    rows = [
+        ("threshold_v", level), ("hysteresis_v", hysteresis),
+        ("floor_v", floor), ("ceiling_v", ceiling),
+        ("range_2db_transistor", transistor_range.range_db),
+        ("range_2db_model", model_range_2db.range_db),
+        ("range_05db_model", model_range.range_db),
+    ]
+    for index in UNITS:
+        rows += [(f"untrimmed_{index}", untrimmed[index]),
+                 (f"code_cal_{index}", codes[index]),
+                 (f"code_model_{index}", searched[index][0]),
+                 (f"residual_cal_{index}", residuals[index]),
+                 (f"residual_check_{index}", idle[index]),
+                 (f"residual_model_{index}", searched[index][1])]
+    write_card(folder / "model_card.txt", corner, unit, coupling, extra, rows)
+    write_levels(folder / "model_levels.txt", check, shifts, model["t"],
+                 floor, ceiling)
+
+    print(f"model card: {folder / 'model_card.txt'}")
+    print(f"{'unit':>4}  {'cal code':>8}  {'model code':>10}  "
+          f"{'cal residual mV':>15}  {'check idle mV':>13}  "
+          f"{'model residual mV':>17}")
+    for index in UNITS:
+        print(f"{index:>4}  {codes[index]:>8}  {searched[index][0]:>10}  "
+              f"{residuals[index] * 1e3:>15.3f}  {idle[index] * 1e3:>13.3f}  "
+              f"{searched[index][1] * 1e3:>17.3f}")
+    print(f"comparator threshold {level * 1e3:.3f} mV, hysteresis "
+          f"{hysteresis * 1e3:.3f} mV")
+    print(f"range at 2 dB steps: transistors {transistor_range.range_db:g} dB "
+          f"from {transistor_range.first_dbm:g} dBm, model "
+          f"{model_range_2db.range_db:g} dB from "
+          f"{model_range_2db.first_dbm:g} dBm, difference "
+          f"{model_range_2db.range_db - transistor_range.range_db:+g} dB")
+    print(f"agreement window {floor * 1e3:.2f} mV to VOUT {ceiling:.3f} V, "
+          f"worst {error:+.3f} dB on unit {worst_unit} at {worst_dbm:g} dBm")
+    return abs(error), model_range.range_db
 
 
 def main():
     try:
-        values = bench()
-    except (BenchError, ValueError, OSError) as error:
+        agreement_db, range_db = bench()
+    except (BenchError, unit_model.ModelError, raw.RawFileError, ValueError,
+            OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"agreement_db = {values['agreement_db']:.4f}")
-    print(f"range_db = {values['range_db']:.4f}")
+    print(f"agreement_db = {agreement_db:.4f}")
+    print(f"range_db = {range_db:.4f}")
     return 0
 
 

@@ -187,17 +187,20 @@ eased.
        model was 1.15 dB off with zero residual and 2.76 dB off with the
        residual's other sign.
      - Serious
-     - Parameters from block simulations and a judgement against an
-       independent transistor run of the calibrated chain.
-     - not yet built; listed in signoff/pending as model_agreement_fit
+     - Parameters from block simulations (gate coupling by AC, the
+       excited device's DC current, the trim DAC and amplifier chain at DC,
+       the comparator's threshold), judged against an independent
+       transient of the chain at the codes of the whole IP's own
+       calibration.
+     - model bench, model_agreement_db at every corner
    * - R16
      - The model's 0.5 dB range assumed a residual of LSB/2 plus 3 mV of
        one sign on every unit, never used its trim terms, and was never
        compared with the transistors' range.
      - Serious
      - Residual of each unit from a search on the model, and the model's
-       range printed beside range_db.
-     - not yet built; listed in signoff/pending as model_residual
+       range printed beside the transistors' range at 2 dB steps.
+     - model bench, model_range_db and its printed ranges
    * - R17
      - The flow script counted only unindented violation lines and could
        read drc.rpt and antenna.rpt left by an earlier run.
@@ -208,8 +211,8 @@ eased.
    * - R18
      - The Verilog-A model had no output limit and read 21 V at +12 dBm.
      - Minor
-     - Output swing in the model.
-     - not yet built; listed in signoff/pending as model_output_limit
+     - Output swing in the model, fitted to a DC sweep of the chain.
+     - model bench (points up to the swing); tests/test_model.py
    * - R19
      - The range held with no margin at either end (+0.999 dB at -28 dBm
        from the residual, -0.999 dB at +10 dBm from the 0.958 slope).
@@ -313,7 +316,8 @@ in the table below.
      - Minor
      - Agreement judged with the transistor calibration's codes and
        residual, the model's own codes printed beside them.
-     - not yet built; listed in signoff/pending as model_residual
+     - model bench (at tt and ff_hot the two searches end one code apart
+       on nominal devices)
 
 5. Residual budget
 ==================
