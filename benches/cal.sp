@@ -23,6 +23,8 @@ VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 save v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
 + v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
 tran 1n 9u 0 2n
+write cal.raw v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
++ v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
 let error = v(vout) - v(vzero)
 let half = v(vdd)[length(time) - 1] / 2
 
