@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim layout install test sim crossings mismatch carrier check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier plots check clean
 
 all: cosim
 
@@ -96,6 +96,15 @@ carrier: install cosim layout
 	$(RECORD) build/records/carrier.txt --title "Carrier during calibration" \
 		--command "make carrier" --commit "$(COMMIT)" > doc/carrier.rst \
 		&& exit $$status
+
+# Datasheet plots and characteristics from the last `make check`. The run
+# folders keep no commit, so the plots name the tree's own, and habrad.plots
+# refuses a folder that signoff made from other files.
+PLOT_RUN = build/signoff/habrad
+
+plots: install
+	$(PYTHON) -m habrad.plots $(PLOT_RUN) doc --commit "$(COMMIT)" \
+		--also build/signoff/core --table doc/characteristics.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off

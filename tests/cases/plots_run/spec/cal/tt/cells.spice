@@ -1,0 +1,3 @@
+* The cells of bench cal
+* core, extracted by Magic
+* bias

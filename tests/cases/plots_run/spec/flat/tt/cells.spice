@@ -1,0 +1,3 @@
+* The cells of bench flat
+* core, extracted by Magic
+* bias

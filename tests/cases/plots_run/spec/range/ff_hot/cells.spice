@@ -1,0 +1,3 @@
+* The cells of bench range
+* core, extracted by Magic
+* bias
