@@ -1,0 +1,461 @@
+=================================
+Habrad RMS power detector IP
+=================================
+
+1. Description
+==============
+
+Habrad is an RMS power detector IP for the antenna impedance tuner of a
+sub-3 GHz transceiver. It is built on SKY130 1.8 V devices and runs from a
+1.62 to 1.98 V supply over -40 to 105 C. The output VOUT rises above the
+reference VZERO in proportion to the input power, so that a reading in dB
+follows the input in dB with a slope of 1 over at least 28 dB.
+
+The 50 ohm input is terminated by a res_generic_po divider whose taps sit
+1, 9 and 17 dB below RFIN. Each tap drives one of three identical
+square-law units, 8 dB apart. A unit couples its tap onto the gate of an
+NMOS in saturation beside an unexcited replica, and the difference of
+their drain voltages, averaged by the load RL and capacitor CL, is
+proportional to the power at the tap. A transmission-gate mux passes the
+selected unit to a difference amplifier of gain near 4.5, which places
+the response on VZERO. Because the units are identical, a reading is
+referred to the input by the nominal tap ratio alone.
+
+The zero level is calibrated at every reset release. With the input idle,
+on-chip logic selects each unit in turn and nulls its offset with a 6-bit
+current-steering trim DAC, by a successive-approximation search on a
+comparator (a cascoded PMOS preamplifier with resistor loads ahead of a
+PMOS-input StrongARM latch) that compares VOUT with VZERO. Each bit takes two clocks, which lets the
+averaging RC settle before the strobe. The search then adds half an LSB
+to centre the residual, and READY rises once the three units are trimmed.
+
+2. Block diagram
+================
+
+The blocks and their signals are shown below. The termination and the
+three units form the core, which is the drawn part of the IP. The bias,
+trim DACs, mux, amplifier and comparator are hand-written SPICE cells, and
+the calibration logic is synthesized from SystemVerilog.
+
+.. image:: block_diagram.png
+   :alt: Habrad block diagram
+
+3. Pins
+=======
+
+The pins of the IP are listed in the table below. The digital pins connect
+to the calibration logic, whose inputs switch at VDD/2. The RF pad is
+outside the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 50 26
+
+   * - Pin
+     - Direction
+     - Description
+     - Level
+   * - RFIN
+     - in
+     - RF input, 50 ohm to VSS through the termination, 0.4 to 2.5 GHz
+     - +12 dBm available power at most
+   * - VOUT
+     - out
+     - VZERO plus the response of the selected unit, for a load of up to
+       5 pF
+     - VZERO to VZERO + 1.0 V at unit full scale
+   * - VZERO
+     - in
+     - Zero-level reference, feeds the amplifier's reference resistor and
+       the comparator
+     - 0.4 V, sinks up to 10 uA
+   * - IBIAS
+     - in
+     - Bias current into the pin, mirrored to every block
+     - 10 uA
+   * - CLK
+     - in
+     - Calibration clock
+     - 10 MHz, CMOS
+   * - RST_N
+     - in
+     - Reset, active low. Calibration starts at its release.
+     - CMOS
+   * - SEL[1:0]
+     - in
+     - Unit select (0, 1 or 2, and 3 selects unit 2), followed in reset and
+       after READY
+     - CMOS
+   * - READY
+     - out
+     - High when calibration is complete, low in reset
+     - CMOS
+   * - VDD
+     - supply
+     - Supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - Ground
+     - 0 V
+
+4. Ratings and operating conditions
+===================================
+
+4.1 Absolute maximum ratings
+----------------------------
+
+The ratings below must never be exceeded. No stress beyond the operating
+conditions was simulated, so each rating rests on the basis given beside
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Parameter
+     - Rating
+     - Basis
+   * - VDD
+     - 1.98 V
+     - Gate-oxide rating of the kit's 1.8 V devices, which every transistor
+       of the IP uses
+   * - RFIN available power
+     - +12 dBm
+     - Top of the range sweep. TAP0 sits 1 dB below RFIN so that the peak
+       gate voltage of unit 0 stays below 1.98 V at ss_cold (design review,
+       findings R5 and R9). The range bench does not yet print that peak
+       voltage, so this margin is a hand calculation.
+   * - Other pins
+     - VSS to VDD
+     - No input protection is part of the IP
+
+4.2 Operating conditions
+------------------------
+
+Every figure of this datasheet holds under the conditions below, which are
+those of the testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     -
+   * - Ambient temperature
+     - -40 C
+     - 27 C
+     - 105 C
+     -
+   * - IBIAS
+     -
+     - 10 uA
+     -
+     - into the pin
+   * - VZERO
+     -
+     - 0.4 V
+     -
+     - through 1 kohm with 100 pF in the benches
+   * - CLK frequency
+     -
+     - 10 MHz
+     -
+     - benches use 1 ns edges
+   * - VOUT load
+     -
+     -
+     - 5 pF
+     -
+   * - RST_N release after VDD and IBIAS are stable
+     - 2 us
+     -
+     -
+     - VB takes 1.4 us to settle at ss_cold
+   * - RFIN from RST_N release until READY
+     -
+     -
+     - -40 dBm
+     - nulled with the offset otherwise
+   * - RFIN frequency
+     - 0.4 GHz
+     -
+     - 2.5 GHz
+     -
+
+Reset is asserted asynchronously and released through a two-flop
+synchroniser on CLK. While RST_N is low every trim code is 32, the centre
+bits are low and the mux follows SEL, so the untrimmed zero level of any
+unit can be read at VOUT. From the release until READY the mux follows the
+search and SEL is ignored. Once READY is high the strobe stays low, the
+trim codes hold, and the mux follows SEL again. A new calibration needs a
+new reset.
+
+A steady carrier that is present during calibration is nulled with the
+offset. The calibration record under a 1 GHz carrier at tt shows that a
+carrier of -40 dBm or -34 dBm leaves every unit where the idle calibration
+does (-3.08 mV at tt), while -28 dBm leaves unit 0 one code low (-9.6 mV)
+and -20 dBm leaves it 42 mV low once the carrier is removed. The input must
+therefore stay below -40 dBm from the release of RST_N until READY.
+
+5. Electrical characteristics
+=============================
+
+The rows below are those of the sign-off configurations, each with its
+limit from the specification or the design budget. Every row is simulated
+on transistors unless its source says otherwise. The sources are the
+following.
+
+- Extracted core: the termination and the three units come from the Magic
+  extraction of the drawn core (capacitance only), and the bias, trim
+  DACs, mux, amplifier and comparator from their schematics with estimated
+  wire loads. Whole-IP rows run the calibration logic in Icarus through
+  d_cosim.
+- Schematic: the block's own schematic with estimated wire loads.
+- Model: the Verilog-A unit model, compiled by OpenVAF, against the
+  transistors of the same corner.
+- Logic: the calibration logic in Icarus, or its routed netlist timed at
+  the slow and fast library corners with a 5 % derate.
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.98 V, 105 C, low). Mismatch rows take 10
+fixed samples at each corner. signoff prints the rows of a configuration
+of kind models as met "on the schematic", including the rows whose core is
+extracted. The core's own configuration stays open, because signoff counts
+its S11 row on the extracted core only once every load of the bench is
+drawn. The stretch rows are printed and gate nothing.
+
+.. include:: characteristics.rst
+
+The crossings that the supply, temperature and process ranges allow are
+run outside CI (section 8). At ss, -40 C and 1.62 V with resistors and
+capacitors high and low, ff, 105 C and 1.62 V low, ff, 105 C and 1.98 V
+high, and ff, -40 C and 1.98 V low, the trimmed error without mismatch is
+1.71 to 3.00 mV, the amplifier's phase margin 73.7 to 100 degrees, S11
+-15.7 dB at worst (ff, 105 C, 1.98 V, high) and the slope 0.965 to 1.005
+dB/dB. On 40 samples of a second mismatch draw at each corner the trimmed
+error is 5.59 mV at worst (ff_hot), and no unit of the 120 exceeds 8 mV.
+
+6. Typical performance characteristics
+======================================
+
+Each plot below names under it the run and the commit that made it.
+
+The calibrated response at 1 GHz is shown below at tt, ss_cold and
+ff_hot, referred to the input by the nominal taps (upper panel), with its
+error from the fitted slope-1 line (lower panel). It is drawn from the
+range bench of the clean-clone CI run of 8117783, on the extracted core.
+The band within 1 dB spans 38 dB at every corner. At the low end the
+error grows because the trim residual of unit 0 becomes comparable with
+its response.
+
+.. image:: transfer.png
+   :alt: Calibrated response and error against input power
+
+The response against frequency at each unit's mid-range input (-14, -6
+and +2 dBm) is shown below as its change from the 0.5 GHz reading. It is
+drawn from the flat bench of the same run, on the extracted core, and
+stays within 0.16 dB from 0.5 to 2.5 GHz.
+
+.. image:: flat.png
+   :alt: Response change against frequency
+
+The input return loss of the extracted core, loaded by its bias, trim
+DACs, mux and amplifier, is shown below for every unit selection. The
+values were computed from the raw files of the s11 bench of the same run
+by the s11 post script, whose worst case equals the row's figure.
+
+.. image:: s11.png
+   :alt: S11 against frequency
+
+A calibration of the whole IP at tt with the input idle is shown below:
+VOUT-VZERO, the trim code of each unit and the RST_N and READY pins. The
+three units are read in reset at 2.3 to 3.0 us, searched one after another
+from the release at 3.0 us, and READY rises at 7.35 us. The run is the cal
+bench on the extracted core, outside CI, on a commit whose circuits are
+those of 8117783.
+
+.. image:: calibration.png
+   :alt: Calibration waveform at tt
+
+The trimmed zero-level error of the worst unit over 40 samples of a second
+mismatch draw at tt, ss_cold and ff_hot is shown below. It comes from the
+command of ``make mismatch`` (section 8).
+
+.. image:: mismatch.png
+   :alt: Zero-level error histogram
+
+The drawn core (41,004 um2, 268 by 153 um) is shown below.
+
+.. image:: core_layout.png
+   :alt: Core layout
+
+7. Application information
+==========================
+
+7.1 Reading the output
+----------------------
+
+A unit's response is VOUT-VZERO once the unit is selected and VOUT has
+settled (200 ns after a change of SEL). The response of unit u is referred
+to the input by adding the nominal tap attenuation of the unit (0, 8 and
+16 dB for units 0, 1 and 2) to 10*log10 of the response in volts. The
+input power is this referred level less an intercept, which the range
+bench fits at 5.5 dB at tt, 8.9 dB at ss_cold and 3.5 dB at ff_hot. The
+intercept moves with temperature (the drift row), so an absolute reading
+needs a gain calibration in the system, while the slope and the range hold
+at every corner.
+
+Unit 0 is the most sensitive. At each input the lowest-numbered unit whose
+response is below 0.6 V is read, and unit 2 when none is. The threshold
+lies 2.2 dB below a unit's full scale of 1.0 V, and the next unit then
+reads near 0.1 V, far above its trim residual. At tt unit 0
+hands over near -8 dBm and unit 1 near 0 dBm. The full-scale inputs (1.0 V
+or 1 dB off the line) are -5.9, +2.1 and +10.1 dBm at tt.
+
+7.2 Video bandwidth and modulated signals
+-----------------------------------------
+
+The detector's mean drain current reaches VOUT through three poles. The
+drain node of the selected unit sees RL (18 kohm) in parallel with the mux
+and the amplifier's input resistor (11 kohm), with CL (0.67 pF) and its
+wiring, which gives about 5 ns. The feedback resistor Rf (132.8 kohm) with
+Cf (91 fF) gives 12 ns. The closed amplifier loop crosses over at 7.6 to
+8.6 MHz in the loop bench (about 20 ns). Together they set a video
+bandwidth near 6.8 MHz at tt. An AC analysis of the schematic signal path
+(a current into the drain of unit 0, read at VOUT) gave 6.9 MHz at tt,
+7.0 MHz at ss, -40 C and 1.62 V, and 6.4 MHz at ff, 105 C and 1.98 V. It
+was run once outside the testbenches and is not part of CI.
+
+VOUT therefore follows the power envelope of a modulated input up to a few
+megahertz. A carrier fully modulated by a tone has a power envelope whose
+term at the tone frequency is 1.33 times the mean power. VOUT ripples by
+that much at tones well below the video bandwidth, and by about 70 % of
+the reading at 10 MHz, where the video path passes about half of the term
+(the design review estimated up to 95 % from the averaging RC alone, as
+finding R20). The mean power must be taken by averaging VOUT over a whole
+number of envelope periods, or over at least 43 periods of the slowest
+envelope component, which keeps the ripple of a boxcar average within 1 %
+of the reading (0.04 dB). The peak envelope
+power must also stay below the full scale of the unit that is read,
+because a unit compresses above it.
+
+7.3 Calibration sequence
+------------------------
+
+The calibration runs by itself after every reset release. Its steps at
+10 MHz, as measured in the cal bench at tt, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Step
+     - Time from release
+     - Action
+   * - Reset
+     - before 0
+     - Trim codes 32, centre bits low, mux follows SEL, READY low
+   * - Synchroniser
+     - 0 to 0.15 us
+     - Two CLK edges release the sequencer
+   * - Unit 0
+     - 0.15 to 1.55 us
+     - Two clocks of settling, then six bits from the MSB, each set on one
+       rising edge, strobed from the falling edge 1.5 clocks later and
+       decided on the next rising edge. The centre bit rises after the
+       last decision.
+   * - Unit 1
+     - 1.55 to 2.95 us
+     - As unit 0
+   * - Unit 2
+     - 2.95 to 4.35 us
+     - As unit 0
+   * - Release
+     - 4.35 us
+     - READY rises, the strobe stays low, the mux follows SEL
+
+The calibration takes 44 clocks. The cal_time_us row measures 4.35 us from
+the RST_N edge to READY at every corner and sample. A unit's trim code
+ends at the highest code whose trial left VOUT below the comparator
+threshold, and the centre bit then moves the residual to within LSB/2 of
+it. The LSB at VOUT is about 5 to 8 mV over the corners and samples.
+
+7.4 Views delivered
+-------------------
+
+The views of the IP are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 34 38
+
+   * - View
+     - Location
+     - Made by
+   * - Schematic netlists
+     - ip/, one cell a file (top cell habrad)
+     - hand-written SPICE
+   * - Core layout
+     - build/gds/core.gds
+     - ``make layout`` (layout/core.py, klayout.db)
+   * - Extracted core
+     - build/signoff/habrad/netlists/core.spice
+     - ``signoff run`` (Magic, capacitance only)
+   * - Unit model
+     - model/detector_unit.va
+     - Verilog-A, compiled by OpenVAF in the model bench
+   * - Calibration logic
+     - rtl/habrad_cal.sv
+     - SystemVerilog
+   * - Routed logic
+     - results/sky130hd/habrad_cal/base/ (6_final.v, 6_final.gds) in the
+       flow bench's run folder
+     - benches/flow.sh with the settings in flow/ (OpenROAD flow scripts,
+       sky130hd)
+   * - Testbenches
+     - benches/
+     - ngspice decks, post scripts and logic benches
+
+8. Records
+==========
+
+The records made outside CI are listed in the table below. Each record
+names the command and the commit that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 52
+
+   * - Record
+     - Target
+     - Content
+   * - doc/crossings.rst
+     - ``make crossings``
+     - cal, loop, s11, comparator, trim DAC and detect benches at the five
+       crossings
+   * - doc/mismatch.rst
+     - ``make mismatch``
+     - cal and trim DAC benches on 40 samples of a second draw at tt,
+       ss_cold and ff_hot
+   * - doc/carrier.rst
+     - ``make carrier``
+     - calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt
+   * - doc/characteristics.rst and the plots of section 6
+     - ``make plots``
+     - the table of section 5 and the plots, from the last ``make check``
+       and ``make mismatch``
+   * - doc/design_review.rst
+     -
+     - findings of the design reviews and the runs that cover them
+   * - doc/failures/
+     -
+     - one note for each design that missed a figure and was changed
