@@ -530,17 +530,20 @@ def plot_block(out, stamp):
 # ============================================================================
 
 def load_config(path):
-    """[[spec]] rows of a configuration and its included files, in order."""
+    """[[spec]] and [[bench]] entries of a configuration and its includes."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such configuration")
     with path.open("rb") as handle:
         config = tomllib.load(handle)
-    rows = []
+    specs, benches = [], {}
     include = config.get("include")
     for name in ([include] if isinstance(include, str) else include or []):
-        rows += load_config(ROOT / name)
-    return rows + list(config.get("spec", []))
+        more_specs, more_benches = load_config(ROOT / name)
+        specs += more_specs
+        benches.update(more_benches)
+    benches.update({bench["name"]: bench for bench in config.get("bench", [])})
+    return specs + list(config.get("spec", [])), benches
 
 
 def limit_text(spec):
@@ -608,7 +611,11 @@ def verdicts(report_path):
 def coverage(places):
     corners_seen = []
     samples = {}
+    settings = []
     for where, _, _ in places:
+        for setting in re.findall(r"\b\w+=[-+\w.]+", where):
+            if setting not in settings:
+                settings.append(setting)
         corner = corner_of(where)
         if corner not in corners_seen:
             corners_seen.append(corner)
@@ -626,6 +633,8 @@ def coverage(places):
         text += f"; {'/'.join(map(str, counts))} samples"
         if any("sigma" in where for where, _, _ in places):
             text += " (sigma)"
+    if settings:
+        text += f" at {', '.join(settings)}"
     return text
 
 
@@ -633,7 +642,7 @@ def characteristics(run, config):
     run = Path(run)
     values = read_values(run / "spec" / "values.csv")
     status = verdicts(run / "report.json")
-    specs = load_config(config)
+    specs, benches = load_config(config)
     if not specs:
         raise PlotError(f"{config}: no [[spec]] row")
 
@@ -648,11 +657,15 @@ def characteristics(run, config):
         typical = [value for where, value, _ in places
                    if corner_of(where) == "tt"]
         bench = spec["figure"].split(".")[0]
+        if benches.get(bench, {}).get("no_corners"):
+            where = "no process corner"
+        else:
+            where = coverage(places)
         body.append((f"{spec.get('about', name)} (``{name}``)",
                      number(min(numbers)),
                      number(statistics.median(typical)) if typical else "",
                      number(max(numbers)), limit_text(spec),
-                     spec.get("unit", places[0][2]), coverage(places),
+                     spec.get("unit", places[0][2]), where,
                      status.get(name, "not judged"), source_of(run, bench)))
 
     header = ("Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Corners",

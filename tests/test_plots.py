@@ -65,6 +65,8 @@ def test_every_plot_and_table(run, tmp_path):
                                  ("logic_failures", "met", "logic")):
         row = table.split(f"(``{name}``)")[1].split("   * -")[0]
         assert f"- {status}\n" in row and f"- {source}\n" in row, name
+    row = table.split("(``logic_failures``)")[1]
+    assert "- no process corner\n" in row
 
 
 def test_footnote_names_run_and_commit():

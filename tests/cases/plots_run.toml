@@ -45,3 +45,8 @@ figure = "logic.failures"
 max    = 0
 unit   = "count"
 about  = "Logic bench failures"
+
+[[bench]]
+name       = "logic"
+command    = "true"
+no_corners = "the logic has no process corner"
