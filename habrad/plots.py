@@ -19,14 +19,12 @@ from . import fit, raw, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = (0, 1, 2)
-TAP_DB = (0.0, 8.0, 16.0)       # nominal tap attenuation per unit, dB
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 MARKERS = ("o", "s", "^", "v", "D")
 STYLES = ("-", "--", ":", "-.")
 SIZE = (6, 4)
 DPI = 80
 FOOT = 6                        # footnote font size, pt
-RF_OFF_BELOW = sweep.OFF_BELOW
 
 PLOTS = ("block", "transfer", "flat", "s11", "cal", "mismatch")
 
@@ -39,11 +37,12 @@ class PlotError(ValueError):
 # Inputs
 # ============================================================================
 
-def read_table(path, columns, allow_infinite=()):
+def read_table(path, columns, text=(), allow_infinite=()):
     """Rows of a CSV file as dicts of floats for the named columns.
 
-    A missing file, a missing column, an unreadable number or a NaN raises
-    PlotError. Infinite values pass only in the columns of allow_infinite.
+    Columns named in text are kept as strings. A missing file, a missing
+    column, an unreadable number or a NaN raises PlotError. Infinite values
+    pass only in the columns of allow_infinite.
     """
     path = Path(path)
     if not path.is_file():
@@ -51,23 +50,23 @@ def read_table(path, columns, allow_infinite=()):
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         header = reader.fieldnames or []
-        missing = [name for name in columns if name not in header]
+        missing = [name for name in (*columns, *text) if name not in header]
         if missing:
             raise PlotError(f"{path}: no column {', '.join(missing)} "
                             f"(has {', '.join(header) or 'nothing'})")
         rows = []
         for line, row in enumerate(reader, start=2):
-            values = {}
+            values = {name: (row.get(name) or "").strip() for name in text}
             for name in columns:
-                text = (row.get(name) or "").strip()
+                field = (row.get(name) or "").strip()
                 try:
-                    value = float(text)
+                    value = float(field)
                 except ValueError:
                     raise PlotError(f"{path} line {line}: {name} is not a "
-                                    f"number: {text!r}") from None
+                                    f"number: {field!r}") from None
                 if math.isnan(value) or (math.isinf(value)
                                          and name not in allow_infinite):
-                    raise PlotError(f"{path} line {line}: {name} is {text}")
+                    raise PlotError(f"{path} line {line}: {name} is {field}")
                 values[name] = value
             rows.append(values)
     if not rows:
@@ -281,7 +280,7 @@ def plot_flat(run, out, stamp):
                       color=f"C{unit}",
                       label=f"unit {unit}, {corner}")
     axes.set_xlabel("frequency (GHz)", fontsize=8)
-    axes.set_ylabel(f"change from lowest frequency (dB)", fontsize=8)
+    axes.set_ylabel("change from lowest frequency (dB)", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=len(names))
@@ -304,13 +303,8 @@ def plot_s11(run, out, stamp):
         if not path.is_file():
             raise PlotError(f"{path}: no such file (the s11 post script of "
                             "this run wrote no CSV)")
-        with path.open(newline="") as handle:
-            header = csv.DictReader(handle).fieldnames or []
-        if "selection" not in header:
-            raise PlotError(f"{path}: no column selection")
-        rows = read_table(path, ("mhz", "s11_db"))
-        with path.open(newline="") as handle:
-            selections = [row["selection"] for row in csv.DictReader(handle)]
+        rows = read_table(path, ("mhz", "s11_db"), text=("selection",))
+        selections = [row["selection"] for row in rows]
         for number, selection in enumerate(sorted(set(selections))):
             chosen = sorted((row["mhz"], row["s11_db"])
                             for row, name in zip(rows, selections)
@@ -799,7 +793,7 @@ def main(argv=None):
                                        ROOT / "signoff" / "pending")
             options.table.write_text(text)
             print(f"plots: wrote {options.table}")
-    except (PlotError, OSError) as error:
+    except (ValueError, OSError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
