@@ -1,6 +1,6 @@
-=================================
+============================
 Habrad RMS power detector IP
-=================================
+============================
 
 1. Description
 ==============
@@ -25,9 +25,10 @@ The zero level is calibrated at every reset release. With the input idle,
 on-chip logic selects each unit in turn and nulls its offset with a 6-bit
 current-steering trim DAC, by a successive-approximation search on a
 comparator (a cascoded PMOS preamplifier with resistor loads ahead of a
-PMOS-input StrongARM latch) that compares VOUT with VZERO. Each bit takes two clocks, which lets the
-averaging RC settle before the strobe. The search then adds half an LSB
-to centre the residual, and READY rises once the three units are trimmed.
+PMOS-input StrongARM latch) that compares VOUT with VZERO. Each bit takes
+two clocks, which lets the averaging RC settle before the strobe. The
+search then adds half an LSB to centre the residual, and READY rises once
+the three units are trimmed.
 
 2. Block diagram
 ================
@@ -235,14 +236,57 @@ drawn. The stretch rows are printed and gate nothing.
 
 .. include:: characteristics.rst
 
-The crossings that the supply, temperature and process ranges allow are
-run outside CI (section 8). At ss, -40 C and 1.62 V with resistors and
-capacitors high and low, ff, 105 C and 1.62 V low, ff, 105 C and 1.98 V
-high, and ff, -40 C and 1.98 V low, the trimmed error without mismatch is
-1.71 to 3.00 mV, the amplifier's phase margin 73.7 to 100 degrees, S11
--15.7 dB at worst (ff, 105 C, 1.98 V, high) and the slope 0.965 to 1.005
-dB/dB. On 40 samples of a second mismatch draw at each corner the trimmed
-error is 5.59 mV at worst (ff_hot), and no unit of the 120 exceeds 8 mV.
+The crossings that the ranges of process, supply, temperature and passives
+allow are run by ``make crossings`` outside CI, and the cases once mended
+there are kept as rows of signoff/crossings.toml, which CI runs. The
+figures of the record, made on commit bd53500 (whose circuits are those of
+8117783) without mismatch, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 14 13
+
+   * - Crossing
+     - Trimmed error (mV)
+     - Phase margin (deg)
+     - S11 (dB)
+     - Slope (dB/dB)
+     - Preamp gain
+   * - ss, -40 C, 1.62 V, passives high
+     - 2.84
+     - 100.4
+     - -17.6
+     - 0.965
+     - 18.7
+   * - ss, -40 C, 1.62 V, passives low
+     - 1.77
+     - 80.3
+     - -16.7
+     - 0.969
+     - 13.7
+   * - ff, 105 C, 1.62 V, passives low
+     - 1.83
+     - 73.7
+     - -18.6
+     - 0.968
+     - 12.9
+   * - ff, 105 C, 1.98 V, passives high
+     - 3.00
+     - 92.4
+     - -15.7
+     - 1.005
+     - 19.2
+   * - ff, -40 C, 1.98 V, passives low
+     - 1.71
+     - 79.0
+     - -16.7
+     - 0.998
+     - 16.0
+
+On 40 samples of a second mismatch draw (``make mismatch``, same commit)
+the worst trimmed error is 4.40 mV at tt, 4.22 mV at ss_cold and 5.59 mV
+at ff_hot, so no unit of the 120 exceeds 8 mV. The worst trim DAC step
+between adjacent codes is 1.136 LSB.
 
 6. Typical performance characteristics
 ======================================
@@ -317,9 +361,9 @@ at every corner.
 Unit 0 is the most sensitive. At each input the lowest-numbered unit whose
 response is below 0.6 V is read, and unit 2 when none is. The threshold
 lies 2.2 dB below a unit's full scale of 1.0 V, and the next unit then
-reads near 0.1 V, far above its trim residual. At tt unit 0
-hands over near -8 dBm and unit 1 near 0 dBm. The full-scale inputs (1.0 V
-or 1 dB off the line) are -5.9, +2.1 and +10.1 dBm at tt.
+reads near 0.1 V, far above its trim residual. At tt unit 0 hands over
+near -8 dBm and unit 1 near 0 dBm. The full-scale inputs (1.0 V or 1 dB
+off the line) are -5.9, +2.1 and +10.1 dBm at tt.
 
 7.2 Video bandwidth and modulated signals
 -----------------------------------------
@@ -344,9 +388,8 @@ the reading at 10 MHz, where the video path passes about half of the term
 finding R20). The mean power must be taken by averaging VOUT over a whole
 number of envelope periods, or over at least 43 periods of the slowest
 envelope component, which keeps the ripple of a boxcar average within 1 %
-of the reading (0.04 dB). The peak envelope
-power must also stay below the full scale of the unit that is read,
-because a unit compresses above it.
+of the reading (0.04 dB). The peak envelope power must also stay below the
+full scale of the unit that is read, because a unit compresses above it.
 
 7.3 Calibration sequence
 ------------------------
