@@ -332,7 +332,8 @@ those of 8117783.
 
 The trimmed zero-level error of the worst unit over 40 samples of a second
 mismatch draw at tt, ss_cold and ff_hot is shown below. It comes from the
-command of ``make mismatch`` (section 8).
+command of ``make mismatch`` (section 8), run again on commit 93f4227,
+whose figures equal those of the record.
 
 .. image:: mismatch.png
    :alt: Zero-level error histogram
