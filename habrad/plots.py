@@ -130,6 +130,10 @@ def check_inputs(run):
     inputs = json.loads(path.read_text()).get("inputs", {})
     changed = []
     for name, digest in sorted(inputs.items()):
+        # build/ is remade from the sources, and the GDS carries a time
+        # stamp, so only the sources are compared
+        if Path(name).parts[0] == "build":
+            continue
         local = ROOT / name
         if not local.is_file() or \
                 hashlib.sha256(local.read_bytes()).hexdigest() != digest:

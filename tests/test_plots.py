@@ -143,6 +143,12 @@ def test_run_from_other_files_fails(run, tmp_path):
     result = draw(run, tmp_path / "out", "--only", "block", "--foreign")
     assert result.returncode == 0, result.stderr
 
+    # outputs under build/ are remade with new time stamps
+    report.write_text(report.read_text().replace(
+        '"benches/cal.sp"', '"build/gds/core.gds"'))
+    result = draw(run, tmp_path / "out", "--only", "block")
+    assert result.returncode == 0, result.stderr
+
 
 # ----------------------------------------------------------------------------
 # S11 cases for the plot
