@@ -352,7 +352,7 @@ def plot_cal(run, out, stamp, corner="tt"):
         data = raw.read(path)
         time = data.scale * 1e6
         vdd = float(data.vector("v(vdd)")[-1])
-        error = (data.vector("v(vout)") - data.vector("v(vzero)")) * 1e3
+        zero = (data.vector("v(vout)") - data.vector("v(vzero)")) * 1e3
         ready = data.vector("v(ready)")
         reset = data.vector("v(rst_n)")
         codes = [trim_codes(data, unit, vdd / 2) for unit in UNITS]
@@ -365,7 +365,7 @@ def plot_cal(run, out, stamp, corner="tt"):
     figure, (top, middle, bottom) = plt.subplots(
         3, 1, sharex=True, figsize=(6, 4.5),
         gridspec_kw={"height_ratios": (3, 2, 1)})
-    top.plot(time, error, lw=0.6, color="k")
+    top.plot(time, zero, lw=0.6, color="k")
     top.set_ylim(-150, 150)
     top.set_ylabel("VOUT-VZERO (mV)", fontsize=7)
     for unit in UNITS:
