@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim layout install test sim crossings mismatch carrier records check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier records plots check clean
 
 all: cosim
 
@@ -110,6 +110,15 @@ records: install cosim layout
 	$(PYTHON) -m habrad.model_records build/records/model build/records/mismatch \
 		--out doc --commit "$(COMMIT)" > build/records/model_records.rst
 	cp build/records/model_records.rst doc/model_records.rst
+
+# Datasheet plots and characteristics from the last `make check`. The run
+# folders keep no commit, so the plots name the tree's own, and habrad.plots
+# refuses a folder that signoff made from other files.
+PLOT_RUN = build/signoff/habrad
+
+plots: install
+	$(PYTHON) -m habrad.plots $(PLOT_RUN) doc --commit "$(COMMIT)" \
+		--also build/signoff/core --table doc/characteristics.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off
