@@ -30,9 +30,11 @@ FREQUENCY      = 1e9                 # Hz
 VZERO          = 0.4                 # V
 MID_CODE       = 32
 
-# Transistor check: an idle level, then 2 dB steps from below the lowest
-# range start seen at any corner to the top of the swing of unit 2
-CHECK_FIRST    = -32.0
+# Transistor check: each unit over its own window in 2 dB steps, unit 0
+# from the lowest range start seen at any corner (ss_cold) to the top of
+# its swing, the others 8 dB a tap higher
+CHECK_FIRST    = -30.0
+CHECK_LEVELS   = 14
 LAST_DBM       = 12.0
 STEP_DB        = 2.0
 LEVEL_TIME     = 100e-9              # s a level
@@ -47,7 +49,7 @@ MODEL_STEP_DB  = 0.5
 GATE_SPAN      = 0.35                # V either side of VB
 GATE_STEP      = 5e-3                # V
 INJECT_TOP     = 30e-6               # A into OUTN0
-INJECT_STEP    = 0.25e-6             # A
+INJECT_STEP    = 0.5e-6              # A
 DAC_CODES      = (0, 31, 33, 63)
 
 # Comparator threshold: a staircase up, then down, one strobe a step
@@ -446,41 +448,84 @@ def calibrate(folder, header, netlist):
     return codes, residuals
 
 
-def staircase(first):
-    points = ["0 -200"]
-    for index, dbm in enumerate(levels(first), start=1):
+def check_levels(unit):
+    """A unit's own window, 8 dB a tap above the one before."""
+    first = CHECK_FIRST + TAP_DB[unit]
+    return levels(first, last=first + STEP_DB * (CHECK_LEVELS - 1))
+
+
+def staircase(steps):
+    points = [f"0 {steps[0]:g}"]
+    for index, dbm in enumerate(steps[1:], start=1):
         start = index * LEVEL_TIME
-        points.append(f"{start:.6g} {points[-1].split()[-1]} "
+        points.append(f"{start:.6g} {dbm - STEP_DB:g} "
                       f"{start + 0.5e-9:.6g} {dbm:g}")
     return " ".join(points)
 
 
+def check_gate(unit, flat):
+    """Excited gate of the unit read in its own copy of the core."""
+    return (f"v(xcore{unit}.xd{unit}_g1)" if flat
+            else f"v(xcore{unit}.xd{unit}.g1)")
+
+
 def check_vectors(flat):
     names = [f"v({node}{unit})" for unit in UNITS
-             for node in ("vout", "vzero")]
-    return ["v(dbm)", "v(vb)"] + names + [gate(unit, flat) for unit in UNITS]
+             for node in ("dbm", "vout", "vzero")]
+    return ["v(vb)"] + names + [check_gate(unit, flat) for unit in UNITS]
 
 
 def check_deck(header, netlist, vdd, flat, codes):
-    """The calibrated chain over the staircase, the three units at once."""
-    stop = (len(levels(CHECK_FIRST)) + 1) * LEVEL_TIME
+    """Three copies of the analog top, each reading one unit over its window.
+
+    Each copy has its own port, core, mux and amplifier, and only the read
+    unit has its trim DAC, at the code of the transistor calibration with
+    CENTRE high. The other units' outputs stay on the mux as in the IP.
+    """
+    stop = CHECK_LEVELS * LEVEL_TIME
     saved = " ".join(check_vectors(flat))
     lines = ["Habrad unit model: transistor check of the calibrated chain",
              f'.include "{header}"', f'.include "{netlist}"',
              "* Tighter than the default, because looser tolerances give the",
              "* excited gate a false rectified bias shift. KLU is faster here.",
              ".options reltol=1e-6 klu"]
-    lines += ruled("Supply, bias and port")
+    lines += ruled("Supply and bias")
     lines += supply(vdd)
-    lines += [
-        "* 50 ohm port whose available power in dBm is the voltage of dbm",
-        "BPORT port_src 0 V = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * "
-        f"sin({2 * math.pi * FREQUENCY:.10g}*time)",
-        "RPORT port_src RFIN 50",
-        f"VDBM  dbm 0 pwl({staircase(CHECK_FIRST)})"]
-    lines += ruled("Core, calibrated trim DACs and amplifier chains")
-    lines += [CORE] + trim_dacs(vdd, codes, {u: 1 for u in UNITS})
-    lines += chains(vdd)
+    for unit in UNITS:
+        outputs = " ".join(f"{side}{other}_{unit}" for other in UNITS
+                           for side in ("N", "P"))
+        selects = " ".join(f"S{unit}_{other}" for other in UNITS)
+        pins = " ".join(f"T{unit}_{bit}" for bit in range(6))
+        lines += ruled(f"Copy {unit}, reading unit {unit}")
+        lines += [
+            "* 50 ohm port whose available power in dBm is v(dbm)",
+            f"BPORT{unit} port_src{unit} 0 V = 2*sqrt(0.1*pwr(10, "
+            f"v(dbm{unit})/10)) * sin({2 * math.pi * FREQUENCY:.10g}*time)",
+            f"RPORT{unit} port_src{unit} RFIN{unit} 50",
+            f"VDBM{unit}  dbm{unit} 0 pwl({staircase(check_levels(unit))})",
+            f"XCORE{unit} RFIN{unit} VB {outputs} VDD 0 core"]
+        for bit, level in enumerate(bits(codes[unit])):
+            lines.append(f"VT{unit}_{bit} T{unit}_{bit} 0 {level * vdd:g}")
+        lines += [
+            f"VC{unit}   C{unit} 0 {vdd:g}",
+            f"XDAC{unit} P{unit}_{unit} N{unit}_{unit} {pins} C{unit} VBP "
+            "VDD 0 trim_dac"]
+        lines += [f"CW{side}{other}_{unit} {side}{other}_{unit} 0 40f"
+                  for other in UNITS for side in ("N", "P")]
+        for other in UNITS:
+            level = vdd if other == unit else 0
+            lines.append(f"VS{unit}_{other} S{unit}_{other} 0 {level:g}")
+        lines += [
+            f"XMUX{unit} {outputs} {selects} SELN{unit} SELP{unit} VDD 0 mux",
+            f"XAMP{unit} SELN{unit} SELP{unit} VZERO{unit} VOUT{unit} VBN "
+            "VDD 0 zero_amp",
+            f"VREF{unit} zero_src{unit} 0 {VZERO:g}",
+            f"RREF{unit} zero_src{unit} VZERO{unit} 1k",
+            f"CREF{unit} VZERO{unit} 0 100p",
+            f"CL{unit}   VOUT{unit} 0 5p",
+            f"CWN{unit}S SELN{unit} 0 30f",
+            f"CWP{unit}S SELP{unit} 0 30f",
+            f"CWO{unit}  VOUT{unit} 0 50f"]
     lines += ruled("Run") + [
         ".control", f"save {saved}",
         f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
@@ -489,34 +534,33 @@ def check_deck(header, netlist, vdd, flat, codes):
 
 
 def check_readings(folder, flat, gate_sensitivity):
-    """Idle and staircase readings of VOUT-VZERO a unit.
+    """Staircase readings of VOUT-VZERO a unit.
 
     Through the linear Rb the mean gate voltage equals VB once settled. The
     rest is the tail of the 50 ns gate coupling after each step, which a
     100 ns level does not fully settle, so it is taken out to first order.
     """
-    saved = check_vectors(flat)
-    columns = read(folder, "check.raw", saved)
+    columns = read(folder, "check.raw", check_vectors(flat))
     time = columns["scale"]
     if time.size < 100 or np.any(np.diff(time) <= 0):
         raise BenchError("check.raw holds no rising time scale")
-    idle, readings, shifts = {}, {}, {}
+    readings, shifts = {}, {}
     for unit in UNITS:
         wave = columns[f"v(vout{unit})"] - columns[f"v(vzero{unit})"]
-        idle[unit] = window_mean(time, wave, LEVEL_TIME - WINDOW, LEVEL_TIME)
-        for index, dbm in enumerate(levels(CHECK_FIRST), start=1):
+        for index, dbm in enumerate(check_levels(unit)):
             end = (index + 1) * LEVEL_TIME
             start = end - WINDOW
-            level = window_mean(time, columns["v(dbm)"], start, end)
+            level = window_mean(time, columns[f"v(dbm{unit})"], start, end)
             if abs(level - dbm) > 1e-3:
-                raise BenchError(f"the staircase reads {level:.4g} dBm "
-                                 f"where {dbm:g} dBm is due")
-            shift = (window_mean(time, columns[gate(unit, flat)], start, end)
+                raise BenchError(f"the staircase of unit {unit} reads "
+                                 f"{level:.4g} dBm where {dbm:g} dBm is due")
+            shift = (window_mean(time, columns[check_gate(unit, flat)], start,
+                                 end)
                      - window_mean(time, columns["v(vb)"], start, end))
             shifts[(unit, dbm)] = shift
             readings[(unit, dbm)] = (window_mean(time, wave, start, end)
                                      - gate_sensitivity * shift)
-    return idle, readings, shifts
+    return readings, shifts
 
 
 # ----------------------------------------------------------------------------
@@ -773,8 +817,7 @@ def bench():
     codes, residuals = calibrate(folder, header, netlist)
     simulate(folder, "check.sp", check_deck(header, netlist, vdd, flat,
                                             codes))
-    idle, check, shifts = check_readings(folder, flat,
-                                         gate_sensitivity(unit))
+    check, shifts = check_readings(folder, flat, gate_sensitivity(unit))
 
     # search on the model, and the model at the transistors' codes
     searched = {index: unit_model.search(unit, untrimmed[index], level)
@@ -812,7 +855,6 @@ def bench():
                  (f"code_cal_{index}", codes[index]),
                  (f"code_model_{index}", searched[index][0]),
                  (f"residual_cal_{index}", residuals[index]),
-                 (f"residual_check_{index}", idle[index]),
                  (f"residual_model_{index}", searched[index][1])]
     write_card(folder / "model_card.txt", corner, unit, coupling, extra, rows)
     write_levels(folder / "model_levels.txt", check, shifts, model["t"],
@@ -820,11 +862,10 @@ def bench():
 
     print(f"model card: {folder / 'model_card.txt'}")
     print(f"{'unit':>4}  {'cal code':>8}  {'model code':>10}  "
-          f"{'cal residual mV':>15}  {'check idle mV':>13}  "
-          f"{'model residual mV':>17}")
+          f"{'cal residual mV':>15}  {'model residual mV':>17}")
     for index in UNITS:
         print(f"{index:>4}  {codes[index]:>8}  {searched[index][0]:>10}  "
-              f"{residuals[index] * 1e3:>15.3f}  {idle[index] * 1e3:>13.3f}  "
+              f"{residuals[index] * 1e3:>15.3f}  "
               f"{searched[index][1] * 1e3:>17.3f}")
     print(f"comparator threshold {level * 1e3:.3f} mV, hysteresis "
           f"{hysteresis * 1e3:.3f} mV")
@@ -833,6 +874,9 @@ def bench():
           f"{model_range_2db.range_db:g} dB from "
           f"{model_range_2db.first_dbm:g} dBm, difference "
           f"{model_range_2db.range_db - transistor_range.range_db:+g} dB")
+    if transistor_range.first_dbm == CHECK_FIRST:
+        print(f"note: the transistors' range starts at the first level of "
+              f"the check, {CHECK_FIRST:g} dBm, and may reach lower")
     print(f"agreement window {floor * 1e3:.2f} mV to VOUT {ceiling:.3f} V, "
           f"worst {error:+.3f} dB on unit {worst_unit} at {worst_dbm:g} dBm")
     return abs(error), model_range.range_db
