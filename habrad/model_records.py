@@ -221,7 +221,16 @@ def plots(out, sweeps, band, errors, commit):
     pyplot.close(figure)
 
 
-def record(model_folder, mismatch_folder, out, commit):
+def record_commit(path):
+    """Commit named by a record of habrad.records."""
+    found = re.findall(r"^Commit: (\S+)\s*$", path.read_text(), re.MULTILINE) \
+        if path.is_file() else []
+    if len(found) != 1:
+        raise RecordError(f"{path} names no single commit")
+    return found[0]
+
+
+def record(model_folder, mismatch_folder, out, commit, mismatch_commit):
     runs = sweep_runs(model_folder)
     expected = {(corner, temp) for corner in CORNERS
                 for temp in (-40.0, 27.0, 105.0)}
@@ -292,7 +301,8 @@ def record(model_folder, mismatch_folder, out, commit):
               f"{SEED}) through the model's six-bit search and centre bit. "
               "The untrimmed offsets and the comparator threshold are "
               "normal, with the mean and sigma of the transistor samples of "
-              "``make mismatch`` (cal and comparator benches), and each draw "
+              f"``make mismatch`` at commit {mismatch_commit} (cal and "
+              "comparator benches, doc/mismatch.rst), and each draw "
               "takes the trim DAC of one trim_dac sample of that run at "
               "random, with its LSB, its steps at the major carries (codes "
               + ", ".join(map(str, CARRIES)) + ") and its centre step. The "
@@ -326,10 +336,13 @@ def main(argv=None):
     parser.add_argument("mismatch", type=Path)
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--mismatch-record", type=Path,
+                        default=Path("doc/mismatch.rst"))
     arguments = parser.parse_args(argv)
     try:
         text = record(arguments.model, arguments.mismatch, arguments.out,
-                      arguments.commit)
+                      arguments.commit,
+                      record_commit(arguments.mismatch_record))
     except (RecordError, ValueError, OSError, model.ModelError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

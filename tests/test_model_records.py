@@ -74,3 +74,14 @@ def test_sweep_fails_on_a_garbled_row(tmp_path):
         "frequency_hz,unit,dbm,response_v\n1e9,0,-20,0.01\n1e9,0,-19.5,x\n")
     with pytest.raises(records.RecordError):
         records.read_sweep(tmp_path)
+
+
+def test_record_commit(tmp_path):
+    path = tmp_path / "mismatch.rst"
+    path.write_text("Mismatch\n========\n\nCommit: 0123abcd4567\n\ncal\n")
+    assert records.record_commit(path) == "0123abcd4567"
+    path.write_text("Mismatch\n========\n\nno commit here\n")
+    with pytest.raises(records.RecordError):
+        records.record_commit(path)
+    with pytest.raises(records.RecordError):
+        records.record_commit(tmp_path / "absent.rst")
