@@ -119,6 +119,9 @@ PLOT_RUN = build/signoff/habrad
 plots: install
 	$(PYTHON) -m habrad.plots $(PLOT_RUN) doc --commit "$(COMMIT)" \
 		--also build/signoff/core --table doc/characteristics.rst
+	$(PYTHON) -m habrad.model_records card $(PLOT_RUN) --commit "$(COMMIT)" \
+		> build/model_card.rst
+	cp build/model_card.rst doc/model_card.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off
