@@ -433,7 +433,31 @@ ends at the highest code whose trial left VOUT below the comparator
 threshold, and the centre bit then moves the residual to within LSB/2 of
 it. The LSB at VOUT is about 5 to 8 mV over the corners and samples.
 
-7.4 Views delivered
+7.4 Zero level before trim
+--------------------------
+
+The untrimmed zero-level error is reported against the 8 mV of the trimmed
+limit as a stretch row, and it is out of reach by design area. Over the 40
+samples of ``make mismatch`` at commit d0a6d2d (120 units a corner) its
+sigma at VOUT is 22.4 mV at tt, 26.0 mV at ss_cold and 19.2 mV at ff_hot.
+A volt at the excited gate moves VOUT by 28.0, 33.8 and 22.4 V/V (gain times
+load times gm, from the model bench's cards at the same commit), so the
+offset referred to the gate is 0.77 to 0.86 mV. That is what a threshold
+mismatch of the pair M1 and M2 (two 12/2.1 um halves each, 50.4 um2) gives
+with a Pelgrom coefficient near 4 mV um, so the pair sets it.
+
+Holding 8 mV as three sigma at the highest gate gain needs 0.079 mV at the
+gate, which is 95 times the area of each device, about 4,800 um2. Its gate
+capacitance would be about 27 pF (8.3 fF/um2 for the kit's 4.15 nm oxide)
+against about 0.3 pF today. The 3 pF coupling capacitor would then pass
+about a tenth of the tap voltage (19 dB less signal). Keeping the coupling
+would need about 270 pF a unit, and three such loads (0.2 ohm at 2.5 GHz)
+would short the 50 ohm termination. A lower amplifier gain shrinks the
+offset at VOUT, but the response at the range's lower end shrinks with it.
+The untrimmed error is therefore removed by the trim, which is sized to
+four sigma of it, and the row stays printed as unmet.
+
+7.5 Views delivered
 -------------------
 
 The views of the IP are listed in the table below.
@@ -469,7 +493,63 @@ The views of the IP are listed in the table below.
      - benches/
      - ngspice decks, post scripts and logic benches
 
-8. Records
+8. Unit model
+=============
+
+model/detector_unit.va, compiled by OpenVAF, describes one unit with its
+trim DAC and its path through the mux and the amplifier. The voltage of
+its input pin is the available power at RFIN in dBm. The model takes the
+steps below.
+
+- The gate amplitude is the coupling of the unit's tap and coupling
+  capacitor times the port's open-circuit amplitude, 2*sqrt(2*50*P).
+- The mean drain current of the excited device over one carrier cycle is
+  taken by a 32-point Gauss-Chebyshev rule on an EKV drain current
+  (square law in strong inversion with a mobility reduction theta, cut
+  off below threshold), less the replica's current at VB. The square law
+  holds at low power, and the unit compresses once the swing cuts the
+  device off.
+- That excess current flows into the load at OUTN (RL in parallel with the
+  mux and the amplifier's input resistor) with CL.
+- VOUT-VZERO is the gain times OUTP-OUTN, plus the untrimmed offset, the
+  trim DAC's LSB times (code - 32) and the centre step, limited smoothly at
+  the top of the amplifier's swing.
+
+Every parameter comes from block simulations at the corner, made by the
+model bench (benches/model.py) on the extracted core and the schematic
+blocks, and none is fitted to the curve that the model is judged on. The
+blocks are an AC run from the port to each excited gate at 1 GHz, a DC
+sweep of the excited device's drain current against its gate around VB
+with the drain held at its operating point, operating points of the trim
+DAC at codes 0, 31, 32, 33 and 63 and with CENTRE high, a DC sweep of a
+current drawn from OUTN0 through the mux and the amplifier, and the
+comparator's threshold from a staircase of strobes up and down. The
+model's own six-bit search runs on these parameters and its codes are
+printed beside those of the whole IP's transistor calibration, which the
+bench also runs.
+
+The model is judged against a separate transient of the calibrated chain
+at the same corner: three copies of the analog top (core, the read unit's
+trim DAC at the code of the transistor calibration, mux and amplifier),
+each driven from its own port and reading its unit over its own window in
+2 dB steps. model_agreement_db is the worst difference over every point
+from the response at the lower end of the transistors' range up to the
+VOUT at which the chain's gain has fallen to half, with the model set to
+the transistor calibration's code and residual. model_range_db is the
+model's range in 0.5 dB steps with its own search. The cards of the last
+CI run are given below, with the codes and ranges of both searches.
+
+.. include:: model_card.rst
+
+The search on the model can end one code away from the transistors'
+where the untrimmed offset of a nominal unit lies within a few microvolts
+of the comparator threshold, as at tt and ff_hot above. This is why the
+agreement is judged at the transistors' codes. The model holds no
+frequency dependence other than the gate coupling, no settling and no
+noise, and its output limit is fitted to the DC chain, not to a unit
+driven past full scale.
+
+9. Records
 ==========
 
 The records made outside CI are listed in the table below. Each record
