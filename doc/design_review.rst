@@ -218,14 +218,16 @@ eased.
        from the residual, -0.999 dB at +10 dBm from the 0.958 slope).
      - Minor
      - Range stated with its margin and across the band in the datasheet.
-     - range bench; datasheet (not yet written)
+     - range bench with its end margins; make band (doc/band.rst) and the
+       model's range against frequency (doc/model_records.rst), both in
+       the datasheet
    * - R20
      - The 12 ns averaging passes a 10 MHz envelope, which ripples VOUT by
        up to 95 % of the reading.
      - Minor
      - Video bandwidth and the averaging that a reading needs stated in
        the datasheet.
-     - datasheet (not yet written)
+     - datasheet, section 7.2
    * - R21
      - The flow timed only ss_100C_1v60 and ff_n40C_1v95, and the fast
        library's 1.95 V lies below the 1.98 V maximum.
