@@ -338,6 +338,28 @@ whose figures equal those of the record.
 .. image:: mismatch.png
    :alt: Zero-level error histogram
 
+The records of ``make records`` (doc/model_records.rst) extend these
+figures on the unit model, whose cards come from block simulations at each
+corner and at -40, 27 and 105 C. The calibrated transfer curve in 0.5 dB
+steps at every corner and temperature is shown below.
+
+.. image:: model_transfer.png
+   :alt: Model transfer curves over corners and temperature
+
+The model's range against the carrier frequency, with the gate coupling
+of each unit taken from an AC run of the loaded core at each frequency, is
+shown below.
+
+.. image:: model_band.png
+   :alt: Model range against frequency
+
+The zero-level error after the search on the model over 1,000 draws of
+the three units at each corner, with the offset, trim DAC and comparator
+spreads of the transistor runs of ``make mismatch``, is shown below.
+
+.. image:: model_zero_error.png
+   :alt: Model zero-level error histogram
+
 The drawn core (41,004 um2, 268 by 153 um) is shown below.
 
 .. image:: core_layout.png
@@ -568,11 +590,19 @@ names the command and the commit that made it.
        crossings
    * - doc/mismatch.rst
      - ``make mismatch``
-     - cal and trim DAC benches on 40 samples of a second draw at tt,
-       ss_cold and ff_hot
+     - cal, trim DAC and comparator benches on 40 samples of a second
+       draw at tt, ss_cold and ff_hot
    * - doc/carrier.rst
      - ``make carrier``
      - calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt
+   * - doc/model_records.rst and its plots
+     - ``make records``
+     - the unit model's transfer curve at every corner and at -40, 27 and
+       105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over
+       1,000 draws a corner with the spreads of ``make mismatch``
+   * - doc/model_card.rst
+     - ``make plots``
+     - the model cards of the last ``make check``
    * - doc/characteristics.rst and the plots of section 6
      - ``make plots``
      - the table of section 5 and the plots, from the last ``make check``
