@@ -29,10 +29,17 @@ def draw(run, out, *extra, mismatch=MISMATCH, record=None):
         cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
+# The synthetic raw files are kept as text, because the project never
+# commits files named *.raw
+RAW = CASES / "plots_raw"
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(RUN, folder)
+    shutil.copy(RAW / "flat.txt", folder / "spec" / "flat" / "tt" / "flat.raw")
+    shutil.copy(RAW / "cal.txt", folder / "spec" / "cal" / "tt" / "cal.raw")
     return folder
 
 
