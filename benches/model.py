@@ -38,6 +38,11 @@ CHECK_LEVELS   = 14
 LAST_DBM       = 12.0
 STEP_DB        = 2.0
 LEVEL_TIME     = 100e-9              # s a level
+
+# The first level is held twice as long, because its coupling capacitor
+# charges from no carrier at all and its gate tail would read 0.34 dB high
+# after 100 ns (ss_cold, every unit alike)
+FIRST_TIME     = 2 * LEVEL_TIME
 WINDOW         = 40e-9               # s, read at the end of each level
 MAX_STEP       = 1e-9                # s
 
@@ -457,7 +462,7 @@ def check_levels(unit):
 def staircase(steps):
     points = [f"0 {steps[0]:g}"]
     for index, dbm in enumerate(steps[1:], start=1):
-        start = index * LEVEL_TIME
+        start = FIRST_TIME + (index - 1) * LEVEL_TIME
         points.append(f"{start:.6g} {dbm - STEP_DB:g} "
                       f"{start + 0.5e-9:.6g} {dbm:g}")
     return " ".join(points)
@@ -482,7 +487,7 @@ def check_deck(header, netlist, vdd, flat, codes):
     unit has its trim DAC, at the code of the transistor calibration with
     CENTRE high. The other units' outputs stay on the mux as in the IP.
     """
-    stop = CHECK_LEVELS * LEVEL_TIME
+    stop = FIRST_TIME + (CHECK_LEVELS - 1) * LEVEL_TIME
     saved = " ".join(check_vectors(flat))
     lines = ["Habrad unit model: transistor check of the calibrated chain",
              f'.include "{header}"', f'.include "{netlist}"',
@@ -548,7 +553,7 @@ def check_readings(folder, flat, gate_sensitivity):
     for unit in UNITS:
         wave = columns[f"v(vout{unit})"] - columns[f"v(vzero{unit})"]
         for index, dbm in enumerate(check_levels(unit)):
-            end = (index + 1) * LEVEL_TIME
+            end = FIRST_TIME + index * LEVEL_TIME
             start = end - WINDOW
             level = window_mean(time, columns[f"v(dbm{unit})"], start, end)
             if abs(level - dbm) > 1e-3:
