@@ -26,23 +26,26 @@ XRIN_N  INN     INV     VSS  sky130_fd_pr__res_high_po  w=1.41  l=42.2
 XRIN_P  INP     NONINV  VSS  sky130_fd_pr__res_high_po  w=1.41  l=42.2
 
 * feedback resistors, 8 x 16.6 kohm
-XRF_N1  INV     FN1     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N2  FN1     FN2     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N3  FN2     FN3     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N4  FN3     FN4     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N5  FN4     FN5     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N6  FN5     FN6     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N7  FN6     FN7     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_N8  FN7     FB      VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+* The feedback resistors are generic poly, whose temperature coefficient
+* is 0.38e-3 per C above that of the high_po input path (RL, Rin), so the
+* gain rises 5.7 % from -40 to 105 C against the detector's mobility.
+XRF_N1  INV     FN1         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N2  FN1     FN2         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N3  FN2     FN3         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N4  FN3     FN4         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N5  FN4     FN5         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N6  FN5     FN6         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N7  FN6     FN7         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_N8  FN7     FB          sky130_fd_pr__res_generic_po  w=1    l=324.8
 
-XRF_P1  NONINV  FP1     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P2  FP1     FP2     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P3  FP2     FP3     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P4  FP3     FP4     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P5  FP4     FP5     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P6  FP5     FP6     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P7  FP6     FP7     VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
-XRF_P8  FP7     VZERO   VSS  sky130_fd_pr__res_high_po  w=1.41  l=70.8
+XRF_P1  NONINV  FP1         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P2  FP1     FP2         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P3  FP2     FP3         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P4  FP3     FP4         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P5  FP4     FP5         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P6  FP5     FP6         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P7  FP6     FP7         sky130_fd_pr__res_generic_po  w=1    l=324.8
+XRF_P8  FP7     VZERO       sky130_fd_pr__res_generic_po  w=1    l=324.8
 
 * Cf of 91 fF sets Rf*Cf to the detector's RL*CL (12 ns). This cancels the
 * pole that RL and CL put into the feedback factor through the mux.
