@@ -26,9 +26,9 @@ XRIN_N  INN     INV     VSS  sky130_fd_pr__res_high_po  w=1.41  l=42.2
 XRIN_P  INP     NONINV  VSS  sky130_fd_pr__res_high_po  w=1.41  l=42.2
 
 * feedback resistors, 8 x 16.6 kohm
-* The feedback resistors are generic poly, whose temperature coefficient
-* is 0.38e-3 per C above that of the high_po input path (RL, Rin), so the
-* gain rises 5.7 % from -40 to 105 C against the detector's mobility.
+* Generic poly here, against high_po in RL and Rin. Its temperature
+* coefficient is 0.38e-3 per C higher, which raises the gain 5.7 % from
+* -40 to 105 C and takes back part of the detector's mobility loss.
 XRF_N1  INV     FN1         sky130_fd_pr__res_generic_po  w=1    l=324.8
 XRF_N2  FN1     FN2         sky130_fd_pr__res_generic_po  w=1    l=324.8
 XRF_N3  FN2     FN3         sky130_fd_pr__res_generic_po  w=1    l=324.8
