@@ -54,6 +54,16 @@ Calibration time                      4.35 us
 Input range at tt                     38 dB
 ===================================== =================================
 
+Generic poly matches about six times worse per area than high_po, and its
+16 segments take about 5,200 um2 against 1,600 um2. A run of the amplifier
+alone on 30 samples at tt (both inputs at 1.35 V behind 18.7 kohm) gives an
+output offset sigma of 8.52 mV against 8.21 mV with high_po, so the new
+resistors add about 2.3 mV. The unchanged design on the same seed 2 draw
+gives 4.91 mV worst and a trim sigma ratio of 0.139. The untrimmed offsets of the two
+runs differ sample by sample by more than 2.3 mV, so the new resistors
+appear to shift the draws of other devices as well, and the two runs do
+not hold exactly the same samples.
+
 The commands were ``signoff sim signoff/habrad.toml loop detect flat
 supply s11 --corner tt,ss_cold,ff_hot -j 2``, ``signoff sim
 signoff/habrad.toml cal --corner tt,ss_cold,ff_hot --samples 10`` (with
