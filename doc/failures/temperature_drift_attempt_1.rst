@@ -51,7 +51,9 @@ Zero-level error, 10 samples          4.56 mV worst
 Zero-level error, 10 samples, seed 2  5.89 mV worst
 Trim sigma ratio, seed 2              0.162 worst
 Calibration time                      4.35 us
-Input range at tt                     38 dB
+Input range at tt and ff_hot           38 dB
+Model agreement                       0.025 to 0.048 dB
+Model input range                     34 to 36.5 dB
 ===================================== =================================
 
 Generic poly matches about six times worse per area than high_po, and its
@@ -68,4 +70,5 @@ The commands were ``signoff sim signoff/habrad.toml loop detect flat
 supply s11 --corner tt,ss_cold,ff_hot -j 2``, ``signoff sim
 signoff/habrad.toml cal --corner tt,ss_cold,ff_hot --samples 10`` (with
 and without ``--seed 2``), ``signoff sim signoff/crossings.toml loop cal``
-and ``signoff sim signoff/habrad.toml range --corner tt``.
+``signoff sim signoff/habrad.toml model --corner tt,ss_cold,ff_hot`` and
+``signoff sim signoff/habrad.toml range --corner tt`` (and ff_hot).
