@@ -69,6 +69,6 @@ not hold exactly the same samples.
 The commands were ``signoff sim signoff/habrad.toml loop detect flat
 supply s11 --corner tt,ss_cold,ff_hot -j 2``, ``signoff sim
 signoff/habrad.toml cal --corner tt,ss_cold,ff_hot --samples 10`` (with
-and without ``--seed 2``), ``signoff sim signoff/crossings.toml loop cal``
+and without ``--seed 2``), ``signoff sim signoff/crossings.toml loop cal``,
 ``signoff sim signoff/habrad.toml model --corner tt,ss_cold,ff_hot`` and
 ``signoff sim signoff/habrad.toml range --corner tt`` (and ff_hot).
