@@ -25,8 +25,8 @@ For 0.5 dB the gain must rise 1.33 times from -40 to 105 C, and the two
 poly kinds give 1.06 times. At 25 uA the detector pair is in strong
 inversion. Its mean current for a 57 mV gate swing falls from 3.51 uA at
 -40 C to 1.95 uA at 105 C (2.56 dB, DC sweeps of the 24/2.1 pair at tt).
-The 50 ohm generic poly termination (+0.5 dB) and the high_po loads
-(+0.3 dB) take back part of this. The detector current is no lever either.
+By hand estimate, the 50 ohm generic poly termination takes back about
+0.5 dB of this and the high_po loads about 0.3 dB. The detector current is no lever either.
 At any one temperature the same mean current changes by less than 10 %
 between 15 and 60 uA, and it falls by only 20 % at 10 uA, where the
 overdrive at -40 C (about 70 mV by hand) would be below the 90 mV gate
