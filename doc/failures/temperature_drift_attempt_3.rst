@@ -15,9 +15,9 @@ attempt 3    4.354     4.613     4.859
 ============ ========= ========= =========
 
 The static ratio from -40 to 105 C is therefore 1.116 against 1.058, which
-the hand model turns into about 1.25 dB at tt. The bench figures are given
-in the table below (``signoff sim signoff/habrad.toml loop drift --corner
-tt,ss_cold,ff_hot -j 1``).
+would take the 1.526 dB of attempt 1 at tt to about 1.3 dB. The bench
+figures are given in the table below (``signoff sim signoff/habrad.toml
+loop drift --corner tt,ss_cold,ff_hot -j 1``).
 
 ======== ========== ====================== ====================
 Corner   Drift (dB) Loop crossover (MHz)   Phase margin (deg)
@@ -38,9 +38,9 @@ longer matches the detector's RL*CL. The phase margin at ss_cold was 56.1
 degrees, one degree above its limit. The op-amp's own offset now reaches
 the output with a noise gain near 22 instead of 5.6, which moved the RF-off
 level of unit 0 from +0.1 mV to -3.9 mV. Even settled, the figure would be
-1.25 dB, and any poly network stays above about 1.05 dB. The row needs a
-gain that rises 1.33 times from -40 to 105 C, and the kit's poly resistors
-differ by 0.38e-3 per C.
+about 1.3 dB, and any poly network stays above about 1.1 dB. The row needs
+a gain that rises 1.33 times from -40 to 105 C, and the kit's poly
+resistors differ by 0.38e-3 per C.
 
 Fix
 ---
