@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim layout install test sim crossings mismatch carrier check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier band check clean
 
 all: cosim
 
@@ -95,6 +95,18 @@ carrier: install cosim layout
 	cat build/records/carrier.txt; \
 	$(RECORD) build/records/carrier.txt --title "Carrier during calibration" \
 		--command "make carrier" --commit "$(COMMIT)" > doc/carrier.rst \
+		&& exit $$status
+
+# The calibrated range across the band, with the margin at each end of it
+band: install cosim layout
+	mkdir -p build/records
+	status=0; signoff sim signoff/habrad.toml range -j 2 \
+		--corner tt,ss_cold,ff_hot --at ghz=0.5,1,2.5 \
+		--out build/records/band \
+		> build/records/band.txt 2>&1 || status=$$?; \
+	cat build/records/band.txt; \
+	$(RECORD) build/records/band.txt --title "Input range across the band" \
+		--command "make band" --commit "$(COMMIT)" > doc/band.rst \
 		&& exit $$status
 
 # ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-Habrad input range at 1 GHz after calibration
+Habrad input range after calibration
 * ============================================================================
 * range.sp    Whole IP, calibration, then each unit in 2 dB steps
 * ============================================================================
@@ -6,6 +6,7 @@ Habrad input range at 1 GHz after calibration
 .include habrad_ip.inc
 .include habrad_logic.inc
 .options reltol=1e-6 klu
+.param ghz=1
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -17,8 +18,8 @@ Habrad input range at 1 GHz after calibration
 * 150 ns on the same unit and 250 ns after a unit change, which slews VOUT
 * by up to 0.9 V. Units are visited in alternating order so that a level
 * step keeps the unit.
-VMHZ mhz 0 1000
-VCAR carrier 0 sin(0 1 1g)
+VMHZ mhz 0 {1000*ghz}
+VCAR carrier 0 sin(0 1 {1e9*ghz})
 VDBM dbm 0 pwl(0.000u -200 7.500u -200 7.501u -40 7.750u -40 7.751u -38
 + 7.900u -38 7.901u -36 8.050u -36 8.051u -34 8.200u -34 8.201u -32
 + 8.350u -32 8.351u -30 8.500u -30 8.501u -28 8.650u -28 8.651u -26

@@ -117,7 +117,8 @@ def range_figures(folder, tap_default, up=0.6, band=1.0, span=1.0):
     result = fit.conformance(dbm, referred, band)
 
     figures = {"range_db": result.range_db}
-    notes = []
+    margins, notes = range_margins(dbm, referred, result, band)
+    figures.update(margins)
     for unit in UNITS:
         scale = fit.full_scale(table, unit, span, band)
         figures[f"fullscale{unit}_dbm"] = scale.dbm
@@ -128,6 +129,73 @@ def range_figures(folder, tap_default, up=0.6, band=1.0, span=1.0):
 
     write_range_csv(folder / "range.csv", composite, referred)
     plot_range(folder / "range.png", dbm, referred, units, result, band)
+    return figures, notes
+
+
+def range_margins(dbm, referred, result, band=1.0):
+    """Margins of a conformance run at its first and last points.
+
+    The margin is how far inside +-band of the fitted line the error sits
+    at an end point. The miss is how far outside the band the next swept
+    point lies with the line held, and the reach is the input distance past
+    the end point at which the error, interpolated between the two points,
+    meets the band edge. An end at the edge of the sweep, or whose next
+    point reads no response, has no miss or reach and gets a note.
+    """
+    dbm = np.asarray(dbm, dtype=float)
+    referred = np.asarray(referred, dtype=float)
+    if dbm.ndim != 1 or dbm.shape != referred.shape or dbm.size < 2:
+        raise BenchError("dbm and referred must be 1-D, of equal length "
+                         "and hold two points or more")
+    if not band > 0:
+        raise BenchError(f"band must be positive, got {band}")
+    if np.any(np.isnan(dbm)) or np.any(np.isnan(referred)) or \
+            not math.isfinite(result.intercept):
+        raise BenchError("NaN in dbm, referred response or intercept")
+    if np.any(np.diff(dbm) <= 0):
+        raise BenchError("input powers must increase step by step")
+    ends = []
+    for name, value in (("first", result.first_dbm),
+                        ("last", result.last_dbm)):
+        found = np.nonzero(dbm == value)[0]
+        if found.size != 1:
+            raise BenchError(f"range {name} point {value:g} dBm is not "
+                             "a swept power")
+        ends.append(int(found[0]))
+    first, last = ends
+    if first > last or result.range_db != dbm[last] - dbm[first]:
+        raise BenchError("range ends do not match its span")
+    error = referred - dbm - result.intercept
+
+    figures = {"first_dbm": float(dbm[first]), "last_dbm": float(dbm[last])}
+    notes = []
+    for side, end in (("first", first), ("last", last)):
+        if not abs(error[end]) <= band + fit.TOLERANCE:
+            raise BenchError(f"range {side} point at {dbm[end]:g} dBm lies "
+                             "outside its own band")
+        figures[f"{side}_margin_db"] = band - abs(float(error[end]))
+
+    for side, end, step, edge in (("below", first, -1, "lowest"),
+                                  ("above", last, 1, "highest")):
+        beyond = end + step
+        if not 0 <= beyond < dbm.size:
+            notes.append(f"the range ends at the sweep's {edge} power "
+                         f"({dbm[end]:g} dBm), so {side}_miss_db and "
+                         f"{side}_reach_db are not given")
+            continue
+        if not np.isfinite(error[beyond]):
+            notes.append(f"{dbm[beyond]:g} dBm reads no response, so "
+                         f"{side}_miss_db and {side}_reach_db are not given")
+            continue
+        miss = abs(float(error[beyond])) - band
+        if not miss > fit.TOLERANCE:
+            raise BenchError(f"{dbm[beyond]:g} dBm lies inside the band, so "
+                             "the run is not the longest")
+        limit = math.copysign(band, error[beyond])
+        fraction = (limit - error[end]) / (error[beyond] - error[end])
+        figures[f"{side}_miss_db"] = miss
+        figures[f"{side}_reach_db"] = float(
+            fraction * abs(dbm[beyond] - dbm[end]))
     return figures, notes
 
 

@@ -5,9 +5,11 @@
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from conftest import figures, run_deck, run_post
+from habrad import fit, post
 
 
 @pytest.fixture(scope="module")
@@ -49,6 +51,16 @@ def test_range(runs, tmp_path):
     assert (float(dbm), int(unit)) == (0.0, 1)
     assert float(referred) == pytest.approx(0.0, abs=1e-6)
     assert (folder / "range.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    # Line at +0.35 dB, so both ends sit 0.65 dB inside the band. Unit 0
+    # floors at -18 dBm (+2.7 dB) and unit 2 clips at +18 dBm (-1.9 dB).
+    assert (values["first_dbm"], values["last_dbm"]) == (-16.0, 16.0)
+    assert values["first_margin_db"] == pytest.approx(0.65, abs=1e-6)
+    assert values["last_margin_db"] == pytest.approx(0.65, abs=1e-6)
+    assert values["below_miss_db"] == pytest.approx(1.35, abs=1e-6)
+    assert values["above_miss_db"] == pytest.approx(1.25, abs=1e-6)
+    assert values["below_reach_db"] == pytest.approx(0.65, abs=1e-6)
+    assert values["above_reach_db"] == pytest.approx(1.3 / 1.9, abs=1e-6)
 
 
 def test_range_reads_tap_nodes(runs, tmp_path):
@@ -162,3 +174,90 @@ def test_wrong_raw_fails(runs, tmp_path):
     folder.mkdir()
     shutil.copy(runs / "flat" / "flat.raw", folder / "detect.raw")
     failed(run_post("detect_post.py", folder, SIGNOFF_VDD="1.8"), "unit")
+
+
+# ----------------------------------------------------------------------------
+# Range end margins
+# ----------------------------------------------------------------------------
+#
+# The run spans -4 to +4 dBm with its error between +0.5 (at -2 dBm) and
+# -0.9 dB, so the line sits at -0.2 dB. The first point is 0.5 dB inside
+# the band and the last 0.3 dB. The points outside lie 2.2 and 1.3 dB past
+# the band edge, which the interpolated error meets 2*0.5/2.7 and
+# 2*0.3/1.6 dB past the ends.
+
+MARGIN_DBM = [-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0]
+MARGIN_ERROR = [3.0, 0.3, 0.5, 0.0, 0.2, -0.9, -2.5]
+
+
+def margins(dbm, error):
+    dbm = np.array(dbm)
+    referred = dbm + np.array(error)
+    return post.range_margins(dbm, referred, fit.conformance(dbm, referred))
+
+
+def test_range_margins():
+    values, notes = margins(MARGIN_DBM, MARGIN_ERROR)
+    assert notes == []
+    assert (values["first_dbm"], values["last_dbm"]) == (-4.0, 4.0)
+    assert values["first_margin_db"] == pytest.approx(0.5, abs=1e-12)
+    assert values["last_margin_db"] == pytest.approx(0.3, abs=1e-12)
+    assert values["below_miss_db"] == pytest.approx(2.2, abs=1e-12)
+    assert values["above_miss_db"] == pytest.approx(1.3, abs=1e-12)
+    assert values["below_reach_db"] == pytest.approx(1.0 / 2.7, abs=1e-12)
+    assert values["above_reach_db"] == pytest.approx(0.6 / 1.6, abs=1e-12)
+
+
+def test_range_margins_mirrored():
+    # The same curve run from the other end swaps the two ends
+    dbm = [-value for value in reversed(MARGIN_DBM)]
+    values, _ = margins(dbm, list(reversed(MARGIN_ERROR)))
+    assert values["first_margin_db"] == pytest.approx(0.3, abs=1e-12)
+    assert values["last_margin_db"] == pytest.approx(0.5, abs=1e-12)
+    assert values["below_miss_db"] == pytest.approx(1.3, abs=1e-12)
+    assert values["above_miss_db"] == pytest.approx(2.2, abs=1e-12)
+    assert values["below_reach_db"] == pytest.approx(0.6 / 1.6, abs=1e-12)
+    assert values["above_reach_db"] == pytest.approx(1.0 / 2.7, abs=1e-12)
+
+
+def test_range_margins_at_sweep_edge():
+    values, notes = margins(MARGIN_DBM[:-1], MARGIN_ERROR[:-1])
+    assert values["last_dbm"] == 4.0
+    assert "above_miss_db" not in values and "above_reach_db" not in values
+    assert values["below_miss_db"] == pytest.approx(2.2, abs=1e-12)
+    assert len(notes) == 1 and "highest power" in notes[0]
+
+
+def test_range_margins_silent_point():
+    # A point below the floor reads no response and has no miss
+    values, notes = margins(MARGIN_DBM, [-math.inf] + MARGIN_ERROR[1:])
+    assert "below_miss_db" not in values
+    assert len(notes) == 1 and "-6 dBm reads no response" in notes[0]
+
+
+def shifted(result, **changes):
+    return result._replace(**changes)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda dbm, referred, result: (dbm, referred[:-1], result),
+    lambda dbm, referred, result: (dbm, np.where(dbm == 0, np.nan, referred),
+                                   result),
+    lambda dbm, referred, result: (dbm[::-1], referred[::-1], result),
+    lambda dbm, referred, result: (dbm, referred,
+                                   shifted(result, first_dbm=-3.0)),
+    lambda dbm, referred, result: (dbm, referred,
+                                   shifted(result, range_db=10.0)),
+    lambda dbm, referred, result: (dbm, referred,
+                                   shifted(result, intercept=0.5)),
+    lambda dbm, referred, result: (dbm, referred,
+                                   shifted(result, last_dbm=2.0,
+                                           range_db=6.0)),
+], ids=["length", "nan", "order", "off grid", "span", "outside band",
+        "not longest"])
+def test_range_margins_garbled_fails(garble):
+    dbm = np.array(MARGIN_DBM)
+    referred = dbm + np.array(MARGIN_ERROR)
+    result = fit.conformance(dbm, referred)
+    with pytest.raises(post.BenchError):
+        post.range_margins(*garble(dbm, referred, result))
