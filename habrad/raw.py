@@ -2,6 +2,16 @@
 # raw.py    ngspice raw file reader, binary and ascii
 # ============================================================================
 
+# spicelib 1.6.4 (RawRead) was tried in place of this reader. It gave the
+# same values on every bench's binary transient file and on the binary and
+# ascii transient and AC cases, but raised on a transient followed by an
+# operating point in one file, and read 9 of the 21 garbled cases of
+# the reader tests without an error: an empty file, a header cut before
+# the variables, one point less than the header in binary and ascii,
+# unknown and damaged flags, a wrong variable count or index, and a NaN
+# value.
+# This reader stays, because a garbled raw file must fail.
+
 import re
 from pathlib import Path
 
