@@ -9,8 +9,7 @@
 # the reader tests without an error: an empty file, a header cut before
 # the variables, one point less than the header in binary and ascii,
 # unknown and damaged flags, a wrong variable count or index, and a NaN
-# value.
-# This reader stays, because a garbled raw file must fail.
+# value. This reader stays, because a garbled raw file must fail.
 
 import re
 from pathlib import Path
