@@ -125,8 +125,9 @@ it.
      - +12 dBm
      - Top of the range sweep. TAP0 sits 1 dB below RFIN so that the peak
        gate voltage of unit 0 stays below 1.98 V at ss_cold (design review,
-       findings R5 and R9). The range bench does not yet print that peak
-       voltage, so this margin is a hand calculation.
+       findings R5 and R9). At +12 dBm the range bench reads a peak gate
+       voltage of unit 0 of 1.774 V at most (ss_cold, 0.5 GHz, ``make
+       band``).
    * - Other pins
      - VSS to VDD
      - No input protection is part of the IP
@@ -312,6 +313,105 @@ stays within 0.16 dB from 0.5 to 2.5 GHz.
 .. image:: flat.png
    :alt: Response change against frequency
 
+The calibrated range at 0.5, 1 and 2.5 GHz, with the margin at each end,
+is given in the table below from ``make band`` (doc/band.rst), made on
+commit 8bd3f2a on the extracted core with nominal devices. That commit
+predates the generic poly feedback of the amplifier, which leaves the gain
+at 27 C unchanged and moves it by about 3 % at -40 and 105 C. The first
+and last margins are how far inside the 1 dB band the error sits at the
+range's ends, and the miss is how far outside it the next 2 dB point lies.
+At tt and ff_hot the range ends at +12 dBm, the top of the sweep and of the
+input rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 16 12 12 12 12
+
+   * - Corner
+     - GHz
+     - Range (dB)
+     - From, to (dBm)
+     - First margin (dB)
+     - Last margin (dB)
+     - Miss below (dB)
+     - Miss above (dB)
+   * - tt
+     - 0.5
+     - 38
+     - -26, +12
+     - 0.339
+     - 0.810
+     - 0.788
+     - top of sweep
+   * - tt
+     - 1.0
+     - 38
+     - -26, +12
+     - 0.338
+     - 0.824
+     - 0.805
+     - top of sweep
+   * - tt
+     - 2.5
+     - 38
+     - -26, +12
+     - 0.324
+     - 0.914
+     - 0.887
+     - top of sweep
+   * - ss_cold
+     - 0.5
+     - 38
+     - -30, +8
+     - 0.067
+     - 0.067
+     - 0.606
+     - 1.113
+   * - ss_cold
+     - 1.0
+     - 38
+     - -30, +8
+     - 0.069
+     - 0.069
+     - 0.628
+     - 1.094
+   * - ss_cold
+     - 2.5
+     - 38
+     - -30, +8
+     - 0.040
+     - 0.040
+     - 0.662
+     - 0.998
+   * - ff_hot
+     - 0.5
+     - 38
+     - -26, +12
+     - 0.253
+     - 0.570
+     - 1.075
+     - top of sweep
+   * - ff_hot
+     - 1.0
+     - 38
+     - -26, +12
+     - 0.248
+     - 0.564
+     - 1.094
+     - top of sweep
+   * - ff_hot
+     - 2.5
+     - 38
+     - -26, +12
+     - 0.230
+     - 0.558
+     - 1.150
+     - top of sweep
+
+At ss_cold both ends of the 38 dB span sit within 0.07 dB of the band
+edge, so a 2 dB step either way leaves it. The 28 dB of the specification
+holds with 10 dB to spare at every corner and frequency.
+
 The input return loss of the extracted core, loaded by its bias, trim
 DACs, mux and amplifier, is shown below for every unit selection. The
 values were computed from the raw files of the s11 bench of the same run
@@ -376,10 +476,17 @@ settled (200 ns after a change of SEL). The response of unit u is referred
 to the input by adding the nominal tap attenuation of the unit (0, 8 and
 16 dB for units 0, 1 and 2) to 10*log10 of the response in volts. The
 input power is this referred level less an intercept, which the range
-bench fits at 5.5 dB at tt, 8.9 dB at ss_cold and 3.5 dB at ff_hot. The
-intercept moves with temperature (the drift row), so an absolute reading
+bench fits at 5.5 dB at tt, 8.9 dB at ss_cold and 3.5 dB at ff_hot (CI run
+of 8117783). The intercept moves with temperature, so an absolute reading
 needs a gain calibration in the system, while the slope and the range hold
-at every corner.
+at every corner. The mid-range response changes by 1.42 to 1.65 dB from
+-40 to 105 C against the 0.5 dB of the stretch row (drift bench, commit
+39adbc9, run outside CI at tt, ss_cold and ff_hot). The detector's
+strong-inversion gain falls 2.56 dB over that span, and the feedback
+resistors of the amplifier are generic poly so that the gain rises 5.7 %
+against it. Three attempts are recorded in doc/failures
+(temperature_drift_attempt_1 to _3). A full correction needs a gain that
+rises 1.33 times, and the kit's two poly kinds give 1.06 times.
 
 Unit 0 is the most sensitive. At each input the lowest-numbered unit whose
 response is below 0.6 V is read, and unit 2 when none is. The threshold
@@ -595,6 +702,10 @@ names the command and the commit that made it.
    * - doc/carrier.rst
      - ``make carrier``
      - calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt
+   * - doc/band.rst
+     - ``make band``
+     - the range bench at 0.5, 1 and 2.5 GHz at tt, ss_cold and ff_hot,
+       with the margin at each end of the range
    * - doc/model_records.rst and its plots
      - ``make records``
      - the unit model's transfer curve at every corner and at -40, 27 and
