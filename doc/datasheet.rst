@@ -240,8 +240,8 @@ drawn. The stretch rows are printed and gate nothing.
 The crossings that the ranges of process, supply, temperature and passives
 allow are run by ``make crossings`` outside CI, and the cases once mended
 there are kept as rows of signoff/crossings.toml, which CI runs. The
-figures of the record, made on commit bd53500 (whose circuits are those of
-8117783) without mismatch, are given in the table below.
+figures of the record, made on commit 39adbc9 without mismatch, are given
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -254,32 +254,32 @@ figures of the record, made on commit bd53500 (whose circuits are those of
      - Slope (dB/dB)
      - Preamp gain
    * - ss, -40 C, 1.62 V, passives high
-     - 2.84
-     - 100.4
+     - 2.89
+     - 108.4
      - -17.6
-     - 0.965
+     - 0.963
      - 18.7
    * - ss, -40 C, 1.62 V, passives low
-     - 1.77
-     - 80.3
+     - 1.82
+     - 85.4
      - -16.7
-     - 0.969
+     - 0.970
      - 13.7
    * - ff, 105 C, 1.62 V, passives low
-     - 1.83
-     - 73.7
+     - 1.87
+     - 77.9
      - -18.6
      - 0.968
      - 12.9
    * - ff, 105 C, 1.98 V, passives high
-     - 3.00
-     - 92.4
+     - 3.03
+     - 98.7
      - -15.7
-     - 1.005
+     - 1.004
      - 19.2
    * - ff, -40 C, 1.98 V, passives low
-     - 1.71
-     - 79.0
+     - 1.64
+     - 82.5
      - -16.7
      - 0.998
      - 16.0
