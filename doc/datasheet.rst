@@ -285,9 +285,11 @@ in the table below.
      - 16.0
 
 On 40 samples of a second mismatch draw (``make mismatch``, same commit)
-the worst trimmed error is 4.40 mV at tt, 4.22 mV at ss_cold and 5.59 mV
-at ff_hot, so no unit of the 120 exceeds 8 mV. The worst trim DAC step
-between adjacent codes is 1.136 LSB.
+the worst trimmed error is 3.94 mV at tt, 4.55 mV at ss_cold and 5.89 mV
+at ff_hot, so no unit of the 120 a corner exceeds 8 mV, and
+trim_sigma_ratio is 0.105 to 0.119. The worst trim DAC step between
+adjacent codes is 1.136 LSB, and the comparator's offset sigma over the
+same samples is 0.437 to 0.466 mV.
 
 6. Typical performance characteristics
 ======================================
