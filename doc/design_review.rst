@@ -329,9 +329,8 @@ by at most one step, and the centre cell then adds about half an LSB. The
 residual therefore lies between the centre step less the worst step, and
 the centre step, each in LSB, widened on both sides by the comparator's
 threshold. The terms below are the worst of ``make mismatch`` (40 samples
-of draw 2 at tt, ss_cold and ff_hot, commit bd53500) and the comparator's
-offset sigma from CI (10 samples at tt, commit c82c149, the comparator
-being unchanged since).
+of draw 2 at tt, ss_cold and ff_hot, commit 39adbc9), which runs the
+trim_dac, comparator and cal benches on the same samples.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +349,8 @@ being unchanged since).
      - 0.480 to 0.515 LSB
      - trim_dac bench, make mismatch
    * - Comparator offset sigma
-     - 0.47 mV
-     - comparator bench, CI
+     - 0.437 to 0.466 mV
+     - comparator bench, make mismatch
    * - Low side, (1.136 - 0.480) LSB + 3 sigma
      - 6.6 mV
      - at the largest LSB
@@ -359,13 +358,17 @@ being unchanged since).
      - 5.5 mV
      - at the largest LSB
 
-Over the 120 units the trimmed error is 0.69 to 5.59 mV, inside the 8 mV
-limit. The worst unit, unit 0 of sample 20014 at ff_hot (LSB 5.6 mV),
-lies above its own budget of 4.8 mV. Its waveform shows the last trial at
-+2.77 mV, settled to 0.02 mV at the strobe, decided as below the
-threshold. The comparator bench measures the offset sigma at tt only, and
-the threshold inside the IP at ff_hot, with the preamplifier driven by
-the amplifier's steps, is not characterised yet. The nominal ff_hot run
-shows the same sign (its last kept trial at about +0.9 mV), and the CI
-run of 8117783 reads 4.97 mV at ff_hot sample 8, also just above the
-budget, so the threshold at ff_hot appears shifted by about +1 mV.
+Over the 360 units the trimmed error is 0.72 to 5.89 mV, inside the 8 mV
+limit. The worst unit, unit 2 of sample 20006 at ff_hot (code 35, LSB
+5.5 mV, centre step 0.51 LSB), lies above its own high-side budget of
+about 4.5 mV. The bench of commit bd53500 showed the same kind of case
+(unit 0 of sample 20014 at ff_hot, 5.59 mV), whose waveform held the last
+trial at +2.77 mV, settled to 0.02 mV at the strobe, decided as below the
+threshold. The comparator alone at ff_hot has its threshold at +0.10 mV
+(model bench, nominal devices), and the search on the unit model over
+1,000 draws with the comparator spread of the same samples ends within
+4.71 mV at ff_hot (doc/model_records.rst). The threshold inside the IP at
+ff_hot, with the preamplifier driven by the amplifier's steps, therefore
+appears shifted by about +1 mV, which the bench of the comparator alone
+does not see. It is not characterised yet, and the margin to 8 mV is
+2.1 mV.
