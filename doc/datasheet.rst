@@ -299,7 +299,7 @@ Each plot below names under it the run and the commit that made it.
 The calibrated response at 1 GHz is shown below at tt, ss_cold and
 ff_hot, referred to the input by the nominal taps (upper panel), with its
 error from the fitted slope-1 line (lower panel). It is drawn from the
-range bench of the clean-clone CI run of 8117783, on the extracted core.
+range bench of the clean-clone CI run of b8dde23, on the extracted core.
 The band within 1 dB spans 38 dB at every corner. At the low end the
 error grows because the trim residual of unit 0 becomes comparable with
 its response.
@@ -310,7 +310,7 @@ its response.
 The response against frequency at each unit's mid-range input (-14, -6
 and +2 dBm) is shown below as its change from the 0.5 GHz reading. It is
 drawn from the flat bench of the same run, on the extracted core, and
-stays within 0.16 dB from 0.5 to 2.5 GHz.
+stays within 0.13 dB from 0.5 to 2.5 GHz.
 
 .. image:: flat.png
    :alt: Response change against frequency
@@ -416,7 +416,7 @@ holds with 10 dB to spare at every corner and frequency.
 
 The input return loss of the extracted core, loaded by its bias, trim
 DACs, mux and amplifier, is shown below for every unit selection. The
-values were computed from the raw files of the s11 bench of the same run
+values were computed from the raw files of the s11 bench of the CI run of b8dde23
 by the s11 post script, whose worst case equals the row's figure.
 
 .. image:: s11.png
@@ -426,16 +426,15 @@ A calibration of the whole IP at tt with the input idle is shown below:
 VOUT-VZERO, the trim code of each unit and the RST_N and READY pins. The
 three units are read in reset at 2.3 to 3.0 us, searched one after another
 from the release at 3.0 us, and READY rises at 7.35 us. The run is the cal
-bench on the extracted core, outside CI, on a commit whose circuits are
-those of 8117783.
+bench at tt of the clean-clone CI run of b8dde23, on the extracted core.
 
 .. image:: calibration.png
    :alt: Calibration waveform at tt
 
 The trimmed zero-level error of the worst unit over 40 samples of a second
 mismatch draw at tt, ss_cold and ff_hot is shown below. It comes from the
-command of ``make mismatch`` (section 8), run again on commit 93f4227,
-whose figures equal those of the record.
+runs of ``make mismatch`` (section 9) at commit 39adbc9, whose circuits
+are those of b8dde23.
 
 .. image:: mismatch.png
    :alt: Zero-level error histogram
@@ -482,8 +481,8 @@ bench fits at 5.5 dB at tt, 8.9 dB at ss_cold and 3.5 dB at ff_hot (CI run
 of 8117783). The intercept moves with temperature, so an absolute reading
 needs a gain calibration in the system, while the slope and the range hold
 at every corner. The mid-range response changes by 1.42 to 1.65 dB from
--40 to 105 C against the 0.5 dB of the stretch row (drift bench, commit
-39adbc9, run outside CI at tt, ss_cold and ff_hot). The detector's
+-40 to 105 C against the 0.5 dB of the stretch row (drift bench, CI run of
+b8dde23). The detector's
 strong-inversion gain falls 2.56 dB over that span, and the feedback
 resistors of the amplifier are generic poly so that the gain rises 5.7 %
 against it. Three attempts are recorded in doc/failures
@@ -569,21 +568,21 @@ it. The LSB at VOUT is about 5 to 8 mV over the corners and samples.
 
 The untrimmed zero-level error is reported against the 8 mV of the trimmed
 limit as a stretch row, and it is out of reach by design area. Over the 40
-samples of ``make mismatch`` at commit d0a6d2d (120 units a corner) its
-sigma at VOUT is 22.4 mV at tt, 26.0 mV at ss_cold and 19.2 mV at ff_hot.
-A volt at the excited gate moves VOUT by 28.0, 33.8 and 22.4 V/V (gain times
-load times gm, from the model bench's cards at the same commit), so the
-offset referred to the gate is 0.77 to 0.86 mV. That is what a threshold
+samples of ``make mismatch`` at commit 39adbc9 (120 units a corner) its
+sigma at VOUT is 24.3 mV at tt, 28.2 mV at ss_cold and 21.6 mV at ff_hot.
+A volt at the excited gate moves VOUT by 28.0, 34.3 and 22.9 V/V (gain times
+load times gm, from the model bench's cards of the CI run of b8dde23), so
+the offset referred to the gate is 0.82 to 0.94 mV. That is what a threshold
 mismatch of the pair M1 and M2 (two 12/2.1 um halves each, 50.4 um2) gives
 with a Pelgrom coefficient near 4 mV um, so the pair sets it.
 
-Holding 8 mV as three sigma at the highest gate gain needs 0.079 mV at the
-gate, which is 95 times the area of each device, about 4,800 um2. Its gate
-capacitance would be about 27 pF (8.3 fF/um2 for the kit's 4.15 nm oxide)
-against about 0.3 pF today. The 3 pF coupling capacitor would then pass
-about a tenth of the tap voltage (19 dB less signal). Keeping the coupling
-would need about 270 pF a unit, and three such loads (0.2 ohm at 2.5 GHz)
-would short the 50 ohm termination. A lower amplifier gain shrinks the
+Holding 8 mV as three sigma at the highest gate gain needs 0.078 mV at the
+gate, which is about 110 times the area of each device, about 5,600 um2.
+Its gate capacitance would be about 31 pF (8.3 fF/um2 for the kit's
+4.15 nm oxide) against about 0.3 pF today. The 3 pF coupling capacitor
+would then pass about a tenth of the tap voltage (21 dB less signal).
+Keeping the coupling would need about 300 pF a unit, and three such loads
+(0.2 ohm at 2.5 GHz) would short the 50 ohm termination. A lower amplifier gain shrinks the
 offset at VOUT, but the response at the range's lower end shrinks with it.
 The untrimmed error is therefore removed by the trim, which is sized to
 four sigma of it, and the row stays printed as unmet.
