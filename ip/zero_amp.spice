@@ -47,6 +47,29 @@ XRF_P6  FP5     FP6         sky130_fd_pr__res_generic_po  w=1    l=324.8
 XRF_P7  FP6     FP7         sky130_fd_pr__res_generic_po  w=1    l=324.8
 XRF_P8  FP7     VZERO       sky130_fd_pr__res_generic_po  w=1    l=324.8
 
+* The kit's generic poly model has no body capacitance, which its high_po
+* model includes. The strips' own 0.106 fF/um2 to substrate is added here,
+* half a segment at each end, the way the high_po model places it.
+XPF_N0  INV     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=163.4
+XPF_N1  FN1     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N2  FN2     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N3  FN3     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N4  FN4     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N5  FN5     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N6  FN6     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N7  FN7     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_N8  FB      VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=163.4
+
+XPF_P0  NONINV  VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=163.4
+XPF_P1  FP1     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P2  FP2     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P3  FP3     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P4  FP4     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P5  FP5     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P6  FP6     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P7  FP7     VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=326.9
+XPF_P8  VZERO   VSS  sky130_fd_pr__model__parasitic__cap_p2ps  w=1  l=163.4
+
 * Cf of 91 fF sets Rf*Cf to the detector's RL*CL (12 ns). This cancels the
 * pole that RL and CL put into the feedback factor through the mux.
 XCF_N   INV     FB      sky130_fd_pr__cap_mim_m3_1  W=6.6  L=6.6
