@@ -37,7 +37,13 @@ mux, amplifier and comparator are schematics with estimated wire loads.
 Every whole-IP figure is the circuit with the calibration logic running in
 Icarus through d_cosim. The table gives the value at tt and the worst over
 the corners and seeds. doc/datasheet.rst gives every row with its minimum,
-typical and maximum, the plots and the application notes.
+typical and maximum, the plots and the application notes. The commits
+after b8dde23 change the documents and signoff/pending, and one circuit:
+the amplifier's generic poly feedback strips gain the capacitance to
+substrate that the kit's model leaves out
+(doc/failures/generic_poly_body_capacitance.rst). With it, the short
+benches rerun outside CI give a phase margin of 66.6 degrees and a
+zero-level error of 6.03 mV at worst, both within their limits.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
