@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim layout install test sim crossings mismatch carrier band records plots check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier band noise records plots check clean
 
 all: cosim
 
@@ -71,15 +71,30 @@ crossings: install cosim layout
 		--command "make crossings" --commit "$(COMMIT)" > doc/crossings.rst \
 		&& exit $$status
 
+# The crossing with the largest trim DAC LSB is drawn beside the corners,
+# because the residual's worst stack scales with the LSB.
+# `make mismatch SAMPLES=2 JOBS=2` tries the target on a short draw.
+SAMPLES      ?= 40
+JOBS         ?=
+LSB_CROSSING  = ff_hot_high
+SIM_JOBS      = $(if $(JOBS),-j $(JOBS))
+
 mismatch: install cosim layout
 	mkdir -p build/records
-	status=0; signoff sim signoff/habrad.toml cal trim_dac comparator --samples 40 --seed 2 \
+	status=0; signoff sim signoff/habrad.toml cal trim_dac comparator \
+		--samples $(SAMPLES) --seed 2 $(SIM_JOBS) \
 		--corner tt,ss_cold,ff_hot --out build/records/mismatch \
 		> build/records/mismatch.txt 2>&1 || status=$$?; \
-	cat build/records/mismatch.txt; \
-	$(RECORD) build/records/mismatch.txt --title "Mismatch, second draw" \
-		--command "make mismatch" --commit "$(COMMIT)" \
-		--values build/records/mismatch/spec/values.csv > doc/mismatch.rst \
+	signoff sim signoff/crossings.toml cal trim_dac \
+		--samples $(SAMPLES) --seed 2 $(SIM_JOBS) \
+		--corner $(LSB_CROSSING) --out build/records/mismatch_crossing \
+		> build/records/mismatch_crossing.txt 2>&1 || status=$$?; \
+	cat build/records/mismatch.txt build/records/mismatch_crossing.txt; \
+	$(RECORD) build/records/mismatch.txt build/records/mismatch_crossing.txt \
+		--title "Mismatch, second draw" \
+		--command "make mismatch$(if $(filter-out 40,$(SAMPLES)), SAMPLES=$(SAMPLES))" --commit "$(COMMIT)" \
+		--values build/records/mismatch/spec/values.csv \
+		--values build/records/mismatch_crossing/spec/values.csv > doc/mismatch.rst \
 		&& exit $$status
 
 # A carrier present through calibration: -40 dBm is the most that the
@@ -97,10 +112,13 @@ carrier: install cosim layout
 		--command "make carrier" --commit "$(COMMIT)" > doc/carrier.rst \
 		&& exit $$status
 
-# The calibrated range across the band, with the margin at each end of it
+# The calibrated range across the band, with the margin at each end of it,
+# on BAND_JOBS cores. Each run is one corner at one frequency.
+BAND_JOBS = 2
+
 band: install cosim layout
 	mkdir -p build/records
-	status=0; signoff sim signoff/habrad.toml range -j 2 \
+	status=0; signoff sim signoff/habrad.toml range -j $(BAND_JOBS) \
 		--corner tt,ss_cold,ff_hot --at ghz=0.5,1,2.5 \
 		--out build/records/band \
 		> build/records/band.txt 2>&1 || status=$$?; \
@@ -108,6 +126,50 @@ band: install cosim layout
 	$(RECORD) build/records/band.txt --title "Input range across the band" \
 		--command "make band" --commit "$(COMMIT)" > doc/band.rst \
 		&& exit $$status
+
+# The cal bench with seeded noise sources at the detector outputs and the
+# amplifier input, sized at each corner by the noise bench. NOISE_SAMPLES
+# mismatch samples of draw 2 are run at each corner, each with its own
+# noise draw, on NOISE_JOBS cores.
+NOISE_SAMPLES = 40
+NOISE_CORNERS = tt ss_cold ff_hot
+NOISE_JOBS    = 2
+
+noise: install cosim layout
+	mkdir -p build/records
+	rm -f build/records/noise.txt build/records/noise_values.csv
+	status=0; for corner in $(NOISE_CORNERS); do \
+		signoff sim signoff/habrad.toml noise --corner $$corner \
+			--out build/records/noise_bench_$$corner \
+			> build/records/noise_bench_$$corner.txt 2>&1 || status=1; \
+		cat build/records/noise_bench_$$corner.txt >> build/records/noise.txt; \
+		detector=$$(sed -n "s/^noise $$corner: .*detector_source_na=\([^,]*\).*/\1/p" \
+			build/records/noise_bench_$$corner.txt); \
+		amplifier=$$(sed -n "s/^noise $$corner: .*amplifier_source_na=\([^,]*\).*/\1/p" \
+			build/records/noise_bench_$$corner.txt); \
+		step=$$(sed -n "s/^noise $$corner: .*source_step_ns=\([^,]*\).*/\1/p" \
+			build/records/noise_bench_$$corner.txt); \
+		if [ -z "$$detector" ] || [ -z "$$amplifier" ] || [ -z "$$step" ]; then \
+			echo "noise: no source sizes at $$corner" >> build/records/noise.txt; \
+			status=1; continue; fi; \
+		signoff sim signoff/habrad.toml cal --corner $$corner \
+			--samples $(NOISE_SAMPLES) --seed 2 -j $(NOISE_JOBS) \
+			--at detector_noise_na=$$detector --at amplifier_noise_na=$$amplifier \
+			--at noise_step_ns=$$step --out build/records/noise_cal_$$corner \
+			> build/records/noise_cal_$$corner.txt 2>&1 || status=1; \
+		cat build/records/noise_cal_$$corner.txt >> build/records/noise.txt; \
+		values=build/records/noise_cal_$$corner/spec/values.csv; \
+		if [ ! -f $$values ]; then status=1; \
+		elif [ -f build/records/noise_values.csv ]; then \
+			tail -n +2 $$values >> build/records/noise_values.csv; \
+		else cp $$values build/records/noise_values.csv; fi; \
+	done; \
+	cat build/records/noise.txt; \
+	$(RECORD) build/records/noise.txt --title "Decision noise in calibration" \
+		--command "make noise NOISE_SAMPLES=$(NOISE_SAMPLES) NOISE_CORNERS='$(NOISE_CORNERS)'" \
+		--commit "$(COMMIT)" \
+		--values build/records/noise_values.csv --distribution zero_error_mv \
+		> doc/noise.rst && exit $$status
 
 # Long records on the unit model. Each corner is run at -40, 27 and 105 C,
 # and the zero-level draws take their spreads from the runs of

@@ -15,14 +15,39 @@ Habrad calibration: untrimmed and trimmed zero-level error
 VMHZ mhz 0 1000
 VCAR carrier 0 sin(0 1 1g)
 VDBM dbm 0 -200
-VSL0 sel0_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.7u {vdd} 2.701u 0 8.0u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0)
-VSL1 sel1_src 0 pwl(0 0 2.7u 0 2.701u {vdd} 3.0u {vdd} 3.001u 0 8.5u 0 8.501u {vdd})
+VSL0 sel0_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.7u {vdd} 2.701u 0 12.8u 0 12.801u {vdd} 13.3u {vdd} 13.301u 0)
+VSL1 sel1_src 0 pwl(0 0 2.7u 0 2.701u {vdd} 3.0u {vdd} 3.001u 0 13.3u 0 13.301u {vdd})
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
+
+* ----------------------------------------------------------------------------
+* Noise sources
+* ----------------------------------------------------------------------------
+* Off here. make noise sets them from the noise bench at each corner, since
+* ngspice's devices are silent in a transient: one held random current at
+* each detector output and one at the amplifier's inverting input, drawn
+* afresh every noise_step_ns from the run's seed. They stop 250 ns after
+* READY so that the trimmed reads show the calibration, not the noise.
+.param detector_noise_na=0 amplifier_noise_na=0 noise_step_ns=1000
+VNON noise_on 0 pwl(0 1 12.4u 1 12.401u 0)
+VNN0 noise_n0 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+VNP0 noise_p0 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+VNN1 noise_n1 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+VNP1 noise_p1 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+VNN2 noise_n2 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+VNP2 noise_p2 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+VNA  noise_a  0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
+BNN0 0 xdut.outn0    I = {detector_noise_na*1e-9} * v(noise_n0) * v(noise_on)
+BNP0 0 xdut.outp0    I = {detector_noise_na*1e-9} * v(noise_p0) * v(noise_on)
+BNN1 0 xdut.outn1    I = {detector_noise_na*1e-9} * v(noise_n1) * v(noise_on)
+BNP1 0 xdut.outp1    I = {detector_noise_na*1e-9} * v(noise_p1) * v(noise_on)
+BNN2 0 xdut.outn2    I = {detector_noise_na*1e-9} * v(noise_n2) * v(noise_on)
+BNP2 0 xdut.outp2    I = {detector_noise_na*1e-9} * v(noise_p2) * v(noise_on)
+BNA  0 xdut.xamp.inv I = {amplifier_noise_na*1e-9} * v(noise_a) * v(noise_on)
 
 .control
 save v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
 + v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
-tran 1n 9u 0 2n
+tran 1n 13.8u 0 2n
 write cal.raw v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
 + v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
 let error = v(vout) - v(vzero)
@@ -40,9 +65,9 @@ let cal_time_us = (done - release) * 1e6
 echo "cal_time_us = $&cal_time_us"
 
 * Trimmed, after READY
-meas tran trimmed0 avg error from=7.90u to=8.00u
-meas tran trimmed1 avg error from=8.40u to=8.50u
-meas tran trimmed2 avg error from=8.90u to=9.00u
+meas tran trimmed0 avg error from=12.70u to=12.80u
+meas tran trimmed1 avg error from=13.20u to=13.30u
+meas tran trimmed2 avg error from=13.70u to=13.80u
 
 * Final codes
 let code0 = 0

@@ -50,22 +50,24 @@ save v(vdd) v(decision) v(strobe) v(inp) v(inn) v(psrc) v(zsrc) i(vddc)
 * ----------------------------------------------------------------------------
 * Threshold by bisection
 * ----------------------------------------------------------------------------
-* Each step strobes twice: once at 20 mV on one side, then at the trial
+* Each step strobes twice: once at 40 mV on one side, then at the trial
 * value 140 ns after the input moved, read as the logic registers it. The
 * thresholds after a high and after a low decision differ by the hysteresis
-* plus what the preamplifier has not yet settled.
+* plus what the preamplifier has not yet settled. The search spans 20 mV
+* either side in 10 steps (39 uV), so a systematic offset of several mV
+* reads as itself and not as the edge of the search.
 let threshold = vector(2)
 let prior = vector(2)
-let prior[0] = 0.02
-let prior[1] = -0.02
+let prior[0] = 0.04
+let prior[1] = -0.04
 let side = 0
 while side lt 2
-  let low = -0.004
-  let high = 0.004
+  let low = -0.02
+  let high = 0.02
   let first = prior[side]
   alter @vprior[pwl] = [ 0 $&first 80n $&first 81n 0 1u 0 ]
   let step = 0
-  while step lt 8
+  while step lt 10
     let middle = (low + high)/2
     alter VOFS dc = $&middle
     tran 0.05n 280n 0 0.05n
@@ -83,8 +85,17 @@ while side lt 2
   let threshold[side] = (low + high)/2
   let side = side + 1
 end
+* A threshold at the edge of the search is no measurement, so the offset
+* is then printed as 1 V, which fails every offset row.
+let edge = (abs(threshold[0]) gt 0.0199) + (abs(threshold[1]) gt 0.0199)
+if edge gt 0
+  echo "comparator: a threshold lies at the edge of the 20 mV search"
+end
 let offset = (threshold[0] + threshold[1])/2
 let offset_mv = 1000*offset
+if edge gt 0
+  let offset_mv = 1000
+end
 let history_mv = 1000*abs(threshold[0] - threshold[1])
 
 * ----------------------------------------------------------------------------

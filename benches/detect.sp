@@ -17,16 +17,16 @@ Habrad main function: calibrated slope of each unit at 1 GHz
 * +2 dBm.
 VMHZ mhz 0 1000
 VCAR carrier 0 sin(0 1 1g)
-VDBM dbm 0 pwl(0 -200 7.5u -200 7.501u -18 7.8u -18 7.801u -10
-+              8.1u -10 8.101u -10 8.4u -10 8.401u -2
-+              8.7u -2 8.701u -2 9.0u -2 9.001u 6 9.3u 6)
-VSL0 sel0_src 0 pwl(0 0 8.1u 0 8.101u {vdd} 8.7u {vdd} 8.701u 0)
-VSL1 sel1_src 0 pwl(0 0 8.7u 0 8.701u {vdd})
+VDBM dbm 0 pwl(0 -200 12.3u -200 12.301u -18 12.6u -18 12.601u -10
++              12.9u -10 12.901u -10 13.2u -10 13.201u -2
++              13.5u -2 13.501u -2 13.8u -2 13.801u 6 14.1u 6)
+VSL0 sel0_src 0 pwl(0 0 12.9u 0 12.901u {vdd} 13.5u {vdd} 13.501u 0)
+VSL1 sel1_src 0 pwl(0 0 13.5u 0 13.501u {vdd})
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
 save v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero) v(ready)
-tran 1n 9.3u 0 1n
+tran 1n 14.1u 0 1n
 meas tran ready_at when v(ready)=0.9 rise=1
 write detect.raw v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero)
 .endc

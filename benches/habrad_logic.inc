@@ -24,6 +24,10 @@ CRST rst_n 0 20f
 * above, with the same 38 dB range (range bench, commit 2860a9d).
 .options xtrtol=7
 
+* Fine steps around each strobe from the first after release
+.param strobe_steps_from=3.1u
+.include strobe_steps.inc
+
 * ----------------------------------------------------------------------------
 * Calibration logic
 * ----------------------------------------------------------------------------

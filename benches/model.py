@@ -802,21 +802,62 @@ def block_card(folder, header, netlist, vdd, temp, flat):
     return card
 
 
-def bench():
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = existing("SIGNOFF_HEADER")
-    netlist = existing("SIGNOFF_NETLIST")
-    corner = setting("SIGNOFF_CORNER")
-    vdd = number("SIGNOFF_VDD")
-    temp = number("SIGNOFF_TEMP")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
+def corner_card(folder, header, netlist, vdd, temp):
+    """Block simulations, the model card and the comparator threshold."""
     flat = drawn_core(netlist)
     osdi = compile_model(folder)
     unit, coupling, untrimmed, extra = block_card(folder, header, netlist,
                                                   vdd, temp, flat)
     level, hysteresis = threshold(folder, vdd)
+    searched = {index: unit_model.search(unit, untrimmed[index], level)
+                for index in UNITS}
+    return flat, osdi, unit, coupling, untrimmed, extra, level, hysteresis, \
+        searched
+
+
+def print_codes(codes, residuals, searched):
+    print(f"{'unit':>4}  {'cal code':>8}  {'model code':>10}  "
+          f"{'cal residual mV':>15}  {'model residual mV':>17}")
+    for index in UNITS:
+        cal_code = "-" if codes is None else codes[index]
+        cal_residual = "-" if residuals is None \
+            else f"{residuals[index] * 1e3:.3f}"
+        print(f"{index:>4}  {cal_code:>8}  {searched[index][0]:>10}  "
+              f"{cal_residual:>15}  {searched[index][1] * 1e3:>17.3f}")
+
+
+def model_range(folder, corner, header, netlist, vdd, temp):
+    """The model's own search and its range in 0.5 dB steps."""
+    _, osdi, unit, coupling, untrimmed, extra, level, hysteresis, searched = \
+        corner_card(folder, header, netlist, vdd, temp)
+    sets = {"m": {index: (untrimmed[index], searched[index][0], 1)
+                  for index in UNITS}}
+    simulate(folder, "model.sp", model_deck(osdi, unit, {"m": coupling},
+                                            sets))
+    model = model_readings(folder, unit, {"m": coupling}, sets)
+    _, result = composite(model["m"], MODEL_STEP_DB)
+
+    rows = [("threshold_v", level), ("hysteresis_v", hysteresis),
+            ("range_05db_model", result.range_db)]
+    for index in UNITS:
+        rows += [(f"untrimmed_{index}", untrimmed[index]),
+                 (f"code_model_{index}", searched[index][0]),
+                 (f"residual_model_{index}", searched[index][1])]
+    write_card(folder / "model_card.txt", corner, unit, coupling, extra, rows)
+
+    print(f"model card: {folder / 'model_card.txt'}")
+    print_codes(None, None, searched)
+    print(f"comparator threshold {level * 1e3:.3f} mV, hysteresis "
+          f"{hysteresis * 1e3:.3f} mV")
+    print(f"range at 0.5 dB steps: {result.range_db:g} dB from "
+          f"{result.first_dbm:g} dBm")
+    return result.range_db
+
+
+def model_check(folder, corner, header, netlist, vdd, temp):
+    """The model against an independent transient of the calibrated chain."""
+    flat, osdi, unit, coupling, untrimmed, extra, level, hysteresis, \
+        searched = corner_card(folder, header, netlist, vdd, temp)
 
     # calibration on transistors, then the calibrated chain
     codes, residuals = calibrate(folder, header, netlist)
@@ -824,9 +865,7 @@ def bench():
                                             codes))
     check, shifts = check_readings(folder, flat, gate_sensitivity(unit))
 
-    # search on the model, and the model at the transistors' codes
-    searched = {index: unit_model.search(unit, untrimmed[index], level)
-                for index in UNITS}
+    # the model at the transistors' codes, and at its own
     sets = {
         "t": {index: (unit_model.offset_for(unit, residuals[index],
                                             codes[index]), codes[index], 1)
@@ -846,14 +885,14 @@ def bench():
     error, worst_unit, worst_dbm = agreement(check, model["t"], floor,
                                              ceiling)
     _, model_range_2db = composite(model["t"], STEP_DB)
-    _, model_range = composite(model["m"], MODEL_STEP_DB)
+    _, own_range = composite(model["m"], MODEL_STEP_DB)
 
     rows = [
         ("threshold_v", level), ("hysteresis_v", hysteresis),
         ("floor_v", floor), ("ceiling_v", ceiling),
         ("range_2db_transistor", transistor_range.range_db),
         ("range_2db_model", model_range_2db.range_db),
-        ("range_05db_model", model_range.range_db),
+        ("range_05db_model", own_range.range_db),
     ]
     for index in UNITS:
         rows += [(f"untrimmed_{index}", untrimmed[index]),
@@ -866,12 +905,7 @@ def bench():
                  floor, ceiling)
 
     print(f"model card: {folder / 'model_card.txt'}")
-    print(f"{'unit':>4}  {'cal code':>8}  {'model code':>10}  "
-          f"{'cal residual mV':>15}  {'model residual mV':>17}")
-    for index in UNITS:
-        print(f"{index:>4}  {codes[index]:>8}  {searched[index][0]:>10}  "
-              f"{residuals[index] * 1e3:>15.3f}  "
-              f"{searched[index][1] * 1e3:>17.3f}")
+    print_codes(codes, residuals, searched)
     print(f"comparator threshold {level * 1e3:.3f} mV, hysteresis "
           f"{hysteresis * 1e3:.3f} mV")
     print(f"range at 2 dB steps: transistors {transistor_range.range_db:g} dB "
@@ -884,18 +918,36 @@ def bench():
               f"the check, {CHECK_FIRST:g} dBm, and may reach lower")
     print(f"agreement window {floor * 1e3:.2f} mV to VOUT {ceiling:.3f} V, "
           f"worst {error:+.3f} dB on unit {worst_unit} at {worst_dbm:g} dBm")
-    return abs(error), model_range.range_db
+    return abs(error)
 
 
-def main():
+def bench(check):
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = existing("SIGNOFF_HEADER")
+    netlist = existing("SIGNOFF_NETLIST")
+    corner = setting("SIGNOFF_CORNER")
+    vdd = number("SIGNOFF_VDD")
+    temp = number("SIGNOFF_TEMP")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if check:
+        return "agreement_db", model_check(folder, corner, header, netlist,
+                                           vdd, temp)
+    return "range_db", model_range(folder, corner, header, netlist, vdd, temp)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--check"]):
+        print("usage: model.py [--check]", file=sys.stderr)
+        return 2
     try:
-        agreement_db, range_db = bench()
+        name, value = bench(argv == ["--check"])
     except (BenchError, unit_model.ModelError, raw.RawFileError, ValueError,
             OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"agreement_db = {agreement_db:.4f}")
-    print(f"range_db = {range_db:.4f}")
+    print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -359,10 +359,10 @@ CARD_ROWS = (
 
 
 def card_table(run, commit):
-    """The model cards of a sign-off run's model bench, one column a corner."""
+    """The model cards of a sign-off run's model_check bench, a column a corner."""
     cards = {}
     for corner in CORNERS:
-        path = run / "spec" / "model" / corner / "model_card.txt"
+        path = run / "spec" / "model_check" / corner / "model_card.txt"
         if not path.is_file():
             raise RecordError(f"no model card {path}")
         values = {}

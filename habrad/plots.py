@@ -261,7 +261,10 @@ def flat_levels(path):
         if not difference > 0:
             raise PlotError(f"{path}: unit {step.unit} reads {difference:.4g} V "
                             f"at {step.extra['mhz']:g} MHz")
-        levels[step.unit][step.extra["mhz"]] = 10 * math.log10(difference)
+        # the repeat of the first frequency is the post script's settling
+        # check, so the plot keeps the first reading
+        levels[step.unit].setdefault(step.extra["mhz"],
+                                     10 * math.log10(difference))
     empty = [unit for unit, found in levels.items() if len(found) < 2]
     if empty:
         raise PlotError(f"{path}: unit {', '.join(map(str, empty))} has "
@@ -566,6 +569,8 @@ def source_of(run, bench):
     """Where a bench's circuit came from, read from its cells listing."""
     if bench == "model":
         return "model"
+    if bench == "model_check":
+        return "model against the extracted core"
     folder = Path(run) / "spec" / bench
     listings = sorted(folder.glob("*/cells.spice")) if folder.is_dir() else []
     if not listings:

@@ -312,9 +312,15 @@ def s11_figures(folder, periods):
 # ----------------------------------------------------------------------------
 
 def flat_figures(folder):
+    """Worst change over frequency, and how far the first frequency moved.
+
+    Each unit reads its first frequency again at the end. The two readings
+    must agree, or the gate had not settled before the first read.
+    """
     data = raw.read(folder / "flat.raw")
     table = staircase(data, extra=("mhz",))
     responses = {unit: {} for unit in UNITS}
+    repeats = {}
     for index, step in enumerate(table):
         if not step.rf_on:
             continue
@@ -327,20 +333,28 @@ def flat_figures(folder):
             raise BenchError(f"unit {step.unit} at {step.extra['mhz']:g} MHz "
                              "has no RF-off step before it")
         mhz = step.extra["mhz"]
-        if mhz in responses[step.unit]:
-            raise BenchError(f"unit {step.unit} read twice at {mhz:g} MHz")
-        responses[step.unit][mhz] = level_db(
-            step.response - dark.response,
-            f"unit {step.unit} at {mhz:g} MHz")
+        level = level_db(step.response - dark.response,
+                         f"unit {step.unit} at {mhz:g} MHz")
+        levels = responses[step.unit]
+        if mhz in levels:
+            if step.unit in repeats or mhz != next(iter(levels)):
+                raise BenchError(f"unit {step.unit} read twice at {mhz:g} MHz")
+            repeats[step.unit] = abs(level - levels[mhz])
+            continue
+        levels[mhz] = level
 
     changes = {}
     for unit, levels in responses.items():
         if len(levels) < 2:
             raise BenchError(f"unit {unit} has {len(levels)} frequencies, "
                              "needs two or more")
+        if unit not in repeats:
+            raise BenchError(f"unit {unit} never reads its first frequency "
+                             "again")
         changes[unit] = spread_db(levels.values())
     value, _ = fit.worst(changes, "max")
-    return {"change_db": value}, []
+    repeat, _ = fit.worst(repeats, "max")
+    return {"change_db": value, "repeat_db": repeat}, []
 
 
 # ----------------------------------------------------------------------------

@@ -65,24 +65,26 @@ XBC NP NN CENTRE SRCC VDD VSS trim_dac_switch
 * ----------------------------------------------------------------------------
 * Branch mirrors
 * ----------------------------------------------------------------------------
-* Each branch diode of 6 fingers is copied at 1:6 into the opposite output,
-* so one unit moved to the P branch sinks 37 nA more from OUTN and 37 nA
-* less from OUTP. The ratio sets the LSB but no step. The 4-unit bleeds
-* keep both diodes near 0.9 uA at the end codes, where the diode pole
-* would otherwise take microseconds to settle a search trial.
-XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
+* Each branch diode of 9 fingers is copied at 1:9 into the opposite output,
+* so one unit moved to the P branch sinks 25 nA more from OUTN and 25 nA
+* less from OUTP. The ratio sets the LSB but no step. The LSB follows RL,
+* and at 1:6 it reached 8.0 mV at ff, 105 C, 1.98 V with high resistors.
+* The 4-unit bleeds keep both diodes near 0.9 uA at the end codes, where
+* the diode pole would otherwise take microseconds to settle a trial.
+XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=63 L=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
 XNPO OUTN NP VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
-XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48
+XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=63 L=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
 XNNO OUTP NN VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
 XBLP NP   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XBLN NN   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Common-mode sources
-* The mirrors sink about 1.35 uA from each output at code 32. These
-* sources put 2.7 uA back, so that OUTP and OUTN keep the 1.35 uA lift of
-* a PMOS-only DAC, which the amplifier's input headroom was set with.
-XCMP OUTP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
-XCMN OUTN VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
+* The mirrors sink about 0.9 uA from each output at code 32. These
+* sources put about 2.5 uA back, so that OUTP and OUTN keep roughly the
+* 1.35 uA lift of a PMOS-only DAC, which the amplifier's input headroom
+* was set with. Half-width fingers give the odd total.
+XCMP OUTP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=17.5 L=4 nf=5 ad=5.075 as=5.075 pd=37.9  ps=37.9
+XCMN OUTN VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=17.5 L=4 nf=5 ad=5.075 as=5.075 pd=37.9  ps=37.9
 
 * Estimated wire loads
 CW1 OUTP VSS 15f

@@ -61,21 +61,28 @@ RB_L     = 72.0
 RL_HALF  = 38.0
 CC_SIDE  = 38.5
 CL_SIDE  = 18.0
-TERM_W   = 20.0
-TAP_BAND = 1.0
-TAP_PADS = (1, 2, 3)            # termination pads of TAP0..TAP2
+TAP_BAND = 0.33                 # one licon column, the narrowest band
+END_PAD  = 1.0                  # two licon columns at RFIN and VSS
+TAB_W    = 1.5
+STAR_W   = 3.0                  # met2 beyond the VSS pad
+STRAP_X1 = 40.8                 # star to rails, between the input MIMs
+STRAP_X2 = 45.2
+STRAP_W  = 4.0
+TAP_PADS = (1, 2, 3)            # tap tabs among the pads, RFIN first
 TILE_W   = 88.0
 
 
-def termination_lengths():
-    """Segment lengths RFIN..TAP0, TAP0..TAP1, TAP1..TAP2, TAP2..VSS."""
+def termination_segments():
+    """Width and length of RFIN..TAP0, TAP0..TAP1, TAP1..TAP2, TAP2..VSS."""
     path = os.path.join(ROOT, "ip", "termination.spice")
-    lengths = {}
+    segments = {}
     for line in open(path):
-        match = re.match(r"\s*XR(\d)\s.*res_generic_po.*\bl=([\d.]+)", line)
+        match = re.match(r"\s*XR(\d)\s.*res_generic_po\s+w=([\d.]+)\s+l=([\d.]+)",
+                         line)
         if match:
-            lengths[int(match.group(1))] = float(match.group(2))
-    return [lengths[i] for i in range(4)]
+            segments[int(match.group(1))] = (float(match.group(2)),
+                                             float(match.group(3)))
+    return [segments[i] for i in range(4)]
 
 
 # ----------------------------------------------------------------------------
@@ -140,6 +147,7 @@ def nfet_row(c, x0, y0):
     island_w = 3 * SD + 2 * FET_L
     bars = {"VSS": (1.0, 2.0), "OUTP": (5.0, 6.0), "OUTN": (9.0, 10.0)}
     heads = {"G1": [], "G2": []}
+    feet = []
     columns = []
     x = x0
     for island in islands:
@@ -156,8 +164,21 @@ def nfet_row(c, x0, y0):
             else:
                 gx = x + (k // 2) * (SD + FET_L) + SD
                 if net == "G1":
-                    c.box("poly", gx, y0 - 0.15, gx + FET_L, y0 + FET_W + 0.9)
+                    # contacted at both ends, so the RF sees a quarter of
+                    # the finger's poly: one end left 195 ohm in series
+                    # with each gate on the resistance extraction, 1.6 dB
+                    # of roll-off at 2.5 GHz
+                    c.box("poly", gx, y0 - 0.9, gx + FET_L, y0 + FET_W + 0.9)
                     hy = y0 + FET_W + 0.47
+                    foot = y0 - 0.8
+                    # li kept 0.1 um inside the finger, clear of the
+                    # dummies' li ties to the sources beside it
+                    c.cuts("licon", gx + 0.12, foot - 0.02, gx + FET_L - 0.12, foot + 0.35)
+                    c.box("npc", gx - 0.1, foot - 0.1, gx + FET_L + 0.1, foot + 0.43)
+                    c.box("li", gx + 0.1, foot, gx + FET_L - 0.1, foot + 0.33)
+                    c.cuts("mcon", gx + 0.1, foot, gx + FET_L - 0.1, foot + 0.33)
+                    c.box("met1", gx, foot - 0.03, gx + FET_L, foot + 0.36)
+                    feet.append((gx, foot))
                 else:
                     c.box("poly", gx, y0 - 0.9, gx + FET_L, y0 + FET_W + 0.15)
                     hy = y0 - 0.8
@@ -216,7 +237,7 @@ def nfet_row(c, x0, y0):
     c.cuts("via1", rx1, y0 + b1, rx1 + ring, y0 + b2)
     c.cuts("via1", rx2 - ring, y0 + b1, rx2, y0 + b2)
     return {"bars": {n: (y0 + b1, y0 + b2) for n, (b1, b2) in bars.items()},
-            "straps": straps, "ring": (rx1, ry1, rx2, ry2)}
+            "straps": straps, "feet": feet, "ring": (rx1, ry1, rx2, ry2)}
 
 
 def hres(c, x0, y0, length):
@@ -263,24 +284,41 @@ def mim(c, x0, y0, side):
     return c.box("met3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
 
 
-def termination(c, x0, y0):
-    """res_generic_po strip along x; returns the contact pads, RFIN first."""
+def termination(c, x0, y_top):
+    """res_generic_po strip along x, top edges aligned at y_top.
+
+    Returns the RFIN pad, the tap tabs above the three bands and the VSS
+    pad, in that order. A band is as tall as the wider segment beside it.
+    """
+    segments = termination_segments()
+    heights = [w for w, _ in segments]
     pads = []
     x = x0
-    lengths = termination_lengths()
     for k in range(5):
-        width = 2.0 if k in (0, 4) else TAP_BAND
-        c.box("poly", x, y0, x + width, y0 + TERM_W)
-        c.cuts("licon", x + 0.1, y0 + 0.1, x + width - 0.1, y0 + TERM_W - 0.1)
-        c.box("npc", x + 0.1, y0 + 0.1, x + width - 0.1, y0 + TERM_W - 0.1)
-        c.box("li", x, y0, x + width, y0 + TERM_W)
-        c.cuts("mcon", x, y0, x + width, y0 + TERM_W)
-        pads.append(c.box("met1", x, y0, x + width, y0 + TERM_W))
+        width = END_PAD if k in (0, 4) else TAP_BAND
+        height = max(heights[max(k - 1, 0)], heights[min(k, 3)])
+        y1 = y_top - height
+        c.box("poly", x, y1, x + width, y_top)
+        c.cuts("licon", x + 0.1, y1 + 0.1, x + width - 0.1, y_top - 0.1)
+        # npc keeps 0.1 um round the cuts, past the band's edges
+        margin = min(0.1, (width - 0.37) / 2)
+        c.box("npc", x + margin, y1 + 0.1, x + width - margin, y_top - 0.1)
+        c.box("li", x, y1, x + width, y_top)
+        c.cuts("mcon", x, y1, x + width, y_top)
+        pad = c.box("met1", x, y1, x + width, y_top)
+
+        # tap picked off above the strip, where the tab clears the bodies
+        if 0 < k < 4:
+            middle = x + width / 2
+            pad = c.box("met1", middle - TAB_W / 2, y_top - 0.5,
+                        middle + TAB_W / 2, y_top + 2.5)
+        pads.append(pad)
         x += width
         if k < 4:
-            c.box("poly", x, y0, x + lengths[k], y0 + TERM_W)
-            c.box("polyres", x, y0, x + lengths[k], y0 + TERM_W)
-            x += lengths[k]
+            w, l = segments[k]
+            c.box("poly", x, y_top - w, x + l, y_top)
+            c.box("polyres", x, y_top - w, x + l, y_top)
+            x += l
     return pads
 
 
@@ -329,9 +367,20 @@ def unit(c):
     c.stack("met2", "met3", x1, 76.2, x1 + FET_L, 77.0)
     c.box("met3", 1.9, 76.2, x1 + FET_L, 77.0)
     c.cuts("via2", 1.9, 76.2, 3.9, 77.0)
+    # each G1 foot rises on met3 over its own finger to the head strap
+    _, _, y1, y2 = row["straps"]["G1"]
+    for gx, foot in row["feet"]:
+        c.cuts("via1", gx, foot - 0.03, gx + FET_L, foot + 0.36)
+        c.stack("met2", "met3", gx, foot - 0.5, gx + FET_L, foot + 0.36)
+        c.cuts("via1", gx, y1, gx + FET_L, y2)
+        c.stack("met2", "met3", gx, 76.2, gx + FET_L, 77.0)
+        c.box("met3", gx, foot - 0.5, gx + FET_L, 77.0)
+
+    # G2 leaves below the G1 feet
     x1, x2, y1, y2 = row["straps"]["G2"]
     c.cuts("via1", x2 - FET_L, y1, x2, y2)
-    c.box("met2", x2 - FET_L, 62.95, 84.1, 63.75)
+    c.box("met2", x2 - FET_L, 62.0, x2, y2)
+    c.box("met2", x2 - FET_L, 62.0, 84.1, 62.4)
     rx1, ry1, rx2, ry2 = row["ring"]
     c.stack("met1", "met4", rx1, ry1, rx2, ry1 + 0.6)
 
@@ -400,28 +449,36 @@ def core(layout):
         top.insert(db.DCellInstArray(tile.cell_index(), db.DTrans(k * TILE_W, 0.0)))
 
     # termination under unit 0, taps up to each unit's coupling capacitor
-    pads = termination(c, 2.0, -45.0)
+    pads = termination(c, 2.0, -21.0)
     for k, index in enumerate(TAP_PADS):
-        pad = pads[index]
+        tab = pads[index]
         level = -4.0 - 6.0 * k
         in_x1, _, in_x2, _ = pins["IN"]
         in_x1, in_x2 = in_x1 + k * TILE_W, in_x2 + k * TILE_W
-        c.stack("met1", "met4", pad[0], pad[3] - 2.0, pad[2], pad[3])
-        c.box("met4", pad[0], pad[3] - 2.0, pad[2], level + 1.5)
-        c.box("met4", pad[0], level - 1.5, in_x2, level + 1.5)
+        c.stack("met1", "met4", tab[0], tab[3] - 2.0, tab[2], tab[3])
+        c.box("met4", tab[0], tab[3] - 2.0, tab[2], level + 1.5)
+        c.box("met4", tab[0], level - 1.5, in_x2, level + 1.5)
         c.box("met4", in_x1, level - 1.5, in_x2, 0.0)
 
-    rfin, vss = pads[0], pads[4]
-    c.box("met1", rfin[0] - 6.0, rfin[1], rfin[2], rfin[3])
-    c.stack("met1", "met2", vss[0], vss[3] - 2.0, vss[2], vss[3])
-    c.box("met2", vss[0], vss[3] - 2.0, 43.2, vss[3])
-    c.box("met2", 41.8, vss[3] - 2.0, 43.2, 48.0)
-    c.stack("met2", "met4", 41.8, 46.5, 43.2, 48.0)
+    # RFIN on a short plate stacked up to met4
+    rfin = pads[0]
+    c.stack("met1", "met4", rfin[0] - 3.0, rfin[1], rfin[2], rfin[3])
+
+    # VSS star on met2 over the chain's end. The pin sits on it, and the
+    # strap to the rails leaves from it, so no chain current runs between
+    # the end and the detectors' sources.
+    vss = pads[4]
+    star = (vss[0], vss[1], vss[2] + STAR_W, vss[3])
+    c.stack("met1", "met2", *vss)
+    c.box("met2", *star)
+    c.box("met2", star[0], star[3] - STRAP_W, STRAP_X2, star[3])
+    c.box("met2", STRAP_X1, star[3] - STRAP_W, STRAP_X2, 48.0)
+    c.stack("met2", "met4", STRAP_X1, 46.5, STRAP_X2, 48.0)
 
     # pins
-    c.label("met1", "RFIN", rfin[0] - 3.0, (rfin[1] + rfin[3]) / 2)
+    c.label("met4", "RFIN", rfin[0] - 1.0, (rfin[1] + rfin[3]) / 2)
     c.label("met3", "VB", 1.0, 52.0)
-    c.label("met4", "VSS", 1.0, 50.0)
+    c.label("met2", "VSS", (star[0] + star[2]) / 2, (star[1] + star[3]) / 2)
     c.label("met4", "VDD", 1.0, 106.0)
     for k in range(3):
         for net in ("OUTN", "OUTP"):

@@ -18,8 +18,11 @@ module habrad_cal (
     output logic       ready
 );
 
-    localparam logic [3:0] LAST_STEP = 4'd13;
-    localparam logic [5:0] MID_CODE  = 6'b100000;
+    // The last two bits are each decided by a majority of VOTES strobes, to
+    // narrow the decision noise where the search ends. VOTES must be odd.
+    localparam int         VOTES      = 9;
+    localparam int         VOTED_BITS = 2;
+    localparam logic [5:0] MID_CODE   = 6'b100000;
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -41,55 +44,81 @@ module habrad_cal (
     // Sequence state
     // ------------------------------------------------------------------------
 
-    // Steps 0 and 1 settle the unit. Each later pair of steps is one bit,
-    // with the trial set at the start of the even step and the decision
-    // registered at the end of the odd one.
+    // A unit settles for two clocks. Each bit then takes one clock for its
+    // trial to settle and one clock for each strobe, and the decision of a
+    // strobe is registered at the end of its clock.
     logic [1:0]       unit;
-    logic [3:0]       step;
+    logic             settling;
+    logic             settled;
+    logic [2:0]       bit_index;
+    logic [3:0]       phase;
+    logic [3:0]       tally;
     logic [2:0][5:0]  code;
     logic             arm;
-    logic             arm_late;
 
     logic [2:0]       selected;
     logic [5:0]       trial_bit;
     logic [5:0]       next_bit;
+    logic [3:0]       strobes;
+    logic [3:0]       highs;
+    logic             above;
     logic             deciding;
-    logic             last_step;
+    logic             last_bit;
 
     assign selected  = 3'b001 << unit;
-    assign trial_bit = 6'(7'b1000000 >> step[3:1]);
+    assign trial_bit = 6'b000001 << bit_index;
     assign next_bit  = trial_bit >> 1;
-    assign deciding  = step[0] && step != 4'd1;
-    assign last_step = step == LAST_STEP;
+    assign strobes   = (bit_index < 3'(VOTED_BITS)) ? 4'(VOTES) : 4'd1;
+    assign highs     = tally + 4'(decision);
+    assign above     = {highs, 1'b0} > {1'b0, strobes};
+    assign deciding  = !settling && phase == strobes;
+    assign last_bit  = bit_index == 3'd0;
 
     always_ff @(posedge clk or negedge running) begin
         if (!running) begin
-            unit   <= 2'd0;
-            step   <= 4'd0;
-            code   <= {3{MID_CODE}};
-            centre <= 3'b000;
-            ready  <= 1'b0;
-            arm    <= 1'b0;
+            unit      <= 2'd0;
+            settling  <= 1'b1;
+            settled   <= 1'b0;
+            bit_index <= 3'd5;
+            phase     <= 4'd0;
+            tally     <= 4'd0;
+            code      <= {3{MID_CODE}};
+            centre    <= 3'b000;
+            ready     <= 1'b0;
+            arm       <= 1'b0;
         end else if (!ready) begin
-            arm <= !step[0] && step != 4'd0;
+            arm <= 1'b0;
 
             // The first trial (100000) is the reset code, so the end of the
-            // settling steps writes nothing.
-            if (deciding) begin
+            // settling clocks writes nothing.
+            if (settling) begin
+                settled <= 1'b1;
+                if (settled) begin
+                    settling <= 1'b0;
+                    settled  <= 1'b0;
+                end
+            end else if (deciding) begin
                 for (int index = 0; index < 3; index++) begin
                     if (selected[index])
-                        code[index] <= (code[index] & ~(trial_bit & {6{decision}}))
+                        code[index] <= (code[index] & ~(trial_bit & {6{above}}))
                                        | next_bit;
                 end
-            end
-
-            if (last_step) begin
-                step   <= 4'd0;
-                unit   <= unit + 2'd1;
-                centre <= centre | selected;
-                ready  <= unit == 2'd2;
+                phase <= 4'd0;
+                tally <= 4'd0;
+                if (last_bit) begin
+                    bit_index <= 3'd5;
+                    settling  <= 1'b1;
+                    unit      <= unit + 2'd1;
+                    centre    <= centre | selected;
+                    ready     <= unit == 2'd2;
+                end else begin
+                    bit_index <= bit_index - 3'd1;
+                end
             end else begin
-                step <= step + 4'd1;
+                if (phase != 4'd0)
+                    tally <= highs;
+                phase <= phase + 4'd1;
+                arm   <= 1'b1;
             end
         end
     end
@@ -98,18 +127,28 @@ module habrad_cal (
     // Comparator strobe
     // ------------------------------------------------------------------------
 
-    // arm covers the second clock of each bit. Its copy on the falling edge
-    // starts the strobe half a clock later, and arm itself ends it just after
-    // the rising edge that registers the decision, so the AND of two
-    // registers never glitches.
+    // The strobe is the difference of two registers on opposite edges. In a
+    // strobe clock the falling edge sets it, and the next rising edge, which
+    // registers the decision, clears it, so strobes in successive clocks
+    // stay apart and one register changes at a time, which never glitches.
+    logic rise_copy;
+    logic fall_copy;
+
     always_ff @(negedge clk or negedge running) begin
         if (!running)
-            arm_late <= 1'b0;
+            fall_copy <= 1'b0;
         else
-            arm_late <= arm;
+            fall_copy <= arm ? !rise_copy : rise_copy;
     end
 
-    assign strobe = arm && arm_late;
+    always_ff @(posedge clk or negedge running) begin
+        if (!running)
+            rise_copy <= 1'b0;
+        else
+            rise_copy <= fall_copy;
+    end
+
+    assign strobe = fall_copy ^ rise_copy;
 
     // ------------------------------------------------------------------------
     // Outputs

@@ -17,15 +17,15 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 sys.path.insert(0, str(ROOT))
 
 
-def run_deck(deck, folder):
-    """Run one deck from tests/cases in folder and return the folder."""
+def run_deck(deck, folder, cases=CASES):
+    """Run one deck from tests/cases (or cases) in folder, return the folder."""
     # A missing simulator fails the test, never skips it
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
+    result = subprocess.run([ngspice, "-b", str(cases / deck)], cwd=folder,
                             capture_output=True, text=True, timeout=300,
                             env=quiet_environment(folder))
     if result.returncode != 0 or "error" in result.stderr.lower():
@@ -67,3 +67,19 @@ def figures(result):
 @pytest.fixture
 def rc_raw(tmp_path):
     return run_deck("raw_rc.cir", tmp_path / "rc")
+
+
+def run_settings(deck, settings, folder):
+    """Run tests/cases/deck with its @TOKEN@ settings filled in, in folder."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = (CASES / deck).read_text().replace("../../ip/", f"{ROOT}/ip/")
+    for token, value in settings.items():
+        text = text.replace(token, value)
+    (folder / deck).write_text(text)
+    return subprocess.run([ngspice, "-b", deck], cwd=folder,
+                          capture_output=True, text=True, timeout=600,
+                          env=quiet_environment(folder))

@@ -4,13 +4,11 @@
 
 import math
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import CASES, ROOT, SPICEINIT, quiet_environment
+from conftest import run_settings
 
 # The range, detect and model benches run at reltol=1e-6 with 1 ns steps and
 # trtol 7, which the whole-IP benches keep through xtrtol
@@ -20,19 +18,7 @@ TOLERANCE_DB = 0.05
 
 
 def reading(settings, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = (CASES / "convergence.sp").read_text()
-    deck = deck.replace("../../ip/", f"{ROOT}/ip/")
-    for token, value in settings.items():
-        deck = deck.replace(token, value)
-    (folder / "convergence.sp").write_text(deck)
-    result = subprocess.run([ngspice, "-b", "convergence.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=600,
-                            env=quiet_environment(folder))
+    result = run_settings("convergence.sp", settings, folder)
     found = re.findall(r"^reading_uv = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or len(found) != 1:
         pytest.fail(f"no reading from the convergence deck:\n"

@@ -305,7 +305,7 @@ CELLS = "".join(f".subckt {cell} A B\n.ends {cell}\n" for cell in
                 ("core", "trim_dac", "mux", "zero_amp", "comparator", "bias"))
 
 
-def run_bench(tmp_path, mode, cells=CELLS):
+def run_bench(tmp_path, mode, cells=CELLS, arguments=()):
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "ngspice"
@@ -320,11 +320,13 @@ def run_bench(tmp_path, mode, cells=CELLS):
         SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
         SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     environment["PATH"] = f"{tools}:{environment['PATH']}"
-    return subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT,
+    return subprocess.run([sys.executable, "benches/model.py", *arguments],
+                          cwd=ROOT,
                           capture_output=True, text=True, timeout=120,
                           env=environment)
 
 
+@pytest.mark.parametrize("arguments", [(), ("--check",)])
 @pytest.mark.parametrize("mode, message", [
     ("missing", "wrote no"),
     ("garbled", "op.raw"),
@@ -332,8 +334,8 @@ def run_bench(tmp_path, mode, cells=CELLS):
     ("crash", "exited with 1"),
     ("error", "no such vector"),
 ])
-def test_bench_fails_on_bad_output(tmp_path, mode, message):
-    result = run_bench(tmp_path, mode)
+def test_bench_fails_on_bad_output(tmp_path, mode, message, arguments):
+    result = run_bench(tmp_path, mode, arguments=arguments)
     assert result.returncode != 0
     assert message in result.stderr
     assert "agreement_db" not in result.stdout
@@ -345,3 +347,10 @@ def test_bench_fails_without_a_block(tmp_path):
                        cells=CELLS.replace("comparator", "latch"))
     assert result.returncode != 0
     assert "no subcircuit comparator" in result.stderr
+
+
+def test_bench_refuses_an_unknown_argument(tmp_path):
+    result = run_bench(tmp_path, "missing", arguments=("--fast",))
+    assert result.returncode == 2
+    assert "usage" in result.stderr
+    assert "range_db" not in result.stdout

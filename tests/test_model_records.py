@@ -88,7 +88,7 @@ def test_record_commit(tmp_path):
 
 
 def test_card_table_needs_every_corner(tmp_path):
-    folder = tmp_path / "spec" / "model" / "tt"
+    folder = tmp_path / "spec" / "model_check" / "tt"
     folder.mkdir(parents=True)
     (folder / "model_card.txt").write_text(
         "".join(f"{name} 1.0\n" for name, *_ in records.CARD_ROWS))
@@ -98,13 +98,13 @@ def test_card_table_needs_every_corner(tmp_path):
 
 def test_card_table_scales_its_rows(tmp_path):
     for corner in records.CORNERS:
-        folder = tmp_path / "spec" / "model" / corner
+        folder = tmp_path / "spec" / "model_check" / corner
         folder.mkdir(parents=True)
         (folder / "model_card.txt").write_text(
             "".join(f"{name} 0.002\n" for name, *_ in records.CARD_ROWS))
     text = records.card_table(tmp_path, "test")
     assert "Trim LSB at VOUT, codes 31 to 33     mV    2" in text
-    (tmp_path / "spec" / "model" / "tt" / "model_card.txt").write_text(
+    (tmp_path / "spec" / "model_check" / "tt" / "model_card.txt").write_text(
         "vb nan-ish\n")
     with pytest.raises(records.RecordError):
         records.card_table(tmp_path, "test")

@@ -8,7 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import figures, run_deck, run_post
+from conftest import CASES, figures, run_deck, run_post
 from habrad import fit, post
 
 
@@ -94,6 +94,22 @@ def test_flat(runs, tmp_path):
     values = figures(run_post("flat_post.py", folder, SIGNOFF_VDD="1.8"))
     assert values["change_db"] == pytest.approx(10 * math.log10(1.10 / 0.85),
                                                 rel=1e-9)
+
+    # unit 1's second 500 MHz reading moves further than unit 0's
+    assert values["repeat_db"] == pytest.approx(-10 * math.log10(0.995),
+                                                rel=1e-9)
+
+
+def test_flat_needs_the_repeat(tmp_path):
+    # the same staircase stopped before its last slot reads no frequency twice
+    deck = (CASES / "flat_bench.cir").read_text()
+    assert "tran 50n 15u 0 50n" in deck
+    (tmp_path / "short.cir").write_text(
+        deck.replace("tran 50n 15u 0 50n", "tran 50n 12u 0 50n"))
+    folder = run_deck("short.cir", tmp_path / "flat", cases=tmp_path)
+    result = run_post("flat_post.py", folder, SIGNOFF_VDD="1.8")
+    assert result.returncode != 0
+    assert "never reads its first frequency again" in result.stderr
 
 
 def test_drift(runs, tmp_path):

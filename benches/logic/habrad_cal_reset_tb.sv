@@ -89,7 +89,7 @@ module habrad_cal_reset_tb;
         // Release, then every half clock through calibration and beyond
         @(posedge clk);
         #30 rst_n = 1'b1;
-        repeat (120) begin
+        repeat (200) begin
             #(PERIOD / 2) check("after release");
             sel = 2'($unsigned($random(seed)) % 4);
             #1 check("after release, sel moved");

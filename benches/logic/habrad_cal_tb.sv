@@ -12,8 +12,11 @@ module habrad_cal_tb;
     localparam real THRESHOLD     = 0.9;      // mV, comparator offset
     localparam real ALLOWANCE     = 0.05;     // mV, settling left at strobe
     localparam real STEP          = 0.5;      // ns, model time step
-    localparam int  READY_CLOCKS  = 44;
-    localparam int  UNIT_CLOCKS   = 14;
+    localparam int  VOTES         = 9;        // strobes a voted bit
+    localparam int  VOTED_BITS    = 2;
+    localparam int  UNIT_CLOCKS   = 2 + 2 * (6 - VOTED_BITS) + VOTED_BITS * (1 + VOTES);
+    localparam int  READY_CLOCKS  = 2 + 3 * UNIT_CLOCKS;
+    localparam int  UNIT_STROBES  = 6 - VOTED_BITS + VOTED_BITS * VOTES;
     localparam int  SEED          = 20240;
     localparam int  RANDOM_COUNT  = 38;
 
@@ -104,13 +107,6 @@ module habrad_cal_tb;
         end
     end
 
-    // The comparator latches on the rising strobe and resolves 2 ns later.
-    always @(posedge strobe) begin
-        logic above;
-        above = vout > THRESHOLD;
-        #2 decision = above;
-    end
-
     // ------------------------------------------------------------------------
     // Expected sequence
     // ------------------------------------------------------------------------
@@ -131,10 +127,48 @@ module habrad_cal_tb;
     endfunction
 
     // Step running in the clock after edge n, or -1 outside the search.
+    // Steps 0 and 1 settle the unit, and each bit then has one trial clock
+    // followed by its strobe clocks.
     function automatic int step_after(input int count);
         if (count < 2 || count >= READY_CLOCKS)
             return -1;
         return (count - 2) % UNIT_CLOCKS;
+    endfunction
+
+    function automatic int strobes_of(input int bit_index);
+        return bit_index < VOTED_BITS ? VOTES : 1;
+    endfunction
+
+    // Bit of a step, 5 down to 0, or -1 in the settling steps
+    function automatic int bit_of(input int step);
+        int first;
+        if (step < 2)
+            return -1;
+        first = 2;
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            if (step < first + 1 + strobes_of(bit_index))
+                return bit_index;
+            first += 1 + strobes_of(bit_index);
+        end
+        return -1;
+    endfunction
+
+    // Strobe of a step within its bit, from 0, or -1 in a trial clock
+    function automatic int vote_of(input int step);
+        int first;
+        if (step < 2)
+            return -1;
+        first = 2;
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            if (step < first + 1 + strobes_of(bit_index))
+                return step - first - 1;
+            first += 1 + strobes_of(bit_index);
+        end
+        return -1;
+    endfunction
+
+    function automatic logic strobe_clock(input int count);
+        return step_after(count) >= 0 && vote_of(step_after(count)) >= 0;
     endfunction
 
     function automatic logic [2:0] expected_mux(input int count);
@@ -176,7 +210,10 @@ module habrad_cal_tb;
     endtask
 
     // Edge n is the n-th rising edge after release. The decision that the
-    // edge registers is the value held across it.
+    // edge registers is the value held across it, and the last strobe of a
+    // bit keeps the bit unless most of its strobes found VOUT above.
+    int highs;
+
     task automatic advance(input int count, input logic sampled);
         int step;
         int unit;
@@ -185,11 +222,16 @@ module habrad_cal_tb;
         if (count >= 3 && count <= READY_CLOCKS) begin
             step = (count - 3) % UNIT_CLOCKS;
             unit = (count - 3) / UNIT_CLOCKS;
-            if (step >= 3 && step % 2 == 1) begin
-                bit_index = 5 - (step - 3) / 2;
-                expected_code[unit][bit_index] = !sampled;
-                if (bit_index > 0)
-                    expected_code[unit][bit_index - 1] = 1'b1;
+            bit_index = bit_of(step);
+            if (vote_of(step) == 0)
+                highs = 0;
+            if (vote_of(step) >= 0) begin
+                highs += sampled;
+                if (vote_of(step) == strobes_of(bit_index) - 1) begin
+                    expected_code[unit][bit_index] = !(2 * highs > strobes_of(bit_index));
+                    if (bit_index > 0)
+                        expected_code[unit][bit_index - 1] = 1'b1;
+                end
             end
             if (step == UNIT_CLOCKS - 1) begin
                 expected_centre[unit] = 1'b1;
@@ -198,6 +240,28 @@ module habrad_cal_tb;
             end
         end
     endtask
+
+    // ------------------------------------------------------------------------
+    // Comparator
+    // ------------------------------------------------------------------------
+
+    // The comparator latches on the rising strobe and resolves 2 ns later.
+    // In a voted bit the largest minority of its strobes is flipped, the
+    // first ones in one run and the last ones in the next, so that only a
+    // majority of all the votes gives the right bit.
+    logic flip_first = 1'b1;
+
+    always @(posedge strobe) begin
+        logic above;
+        int   vote;
+        above = vout > THRESHOLD;
+        vote  = vote_of(step_after(edge_count));
+        if (checking && bit_of(step_after(edge_count)) < VOTED_BITS && vote >= 0) begin
+            if (flip_first ? vote < VOTES / 2 : vote >= VOTES - VOTES / 2)
+                above = !above;
+        end
+        #2 decision = above;
+    end
 
     // ------------------------------------------------------------------------
     // Strobe timing
@@ -244,7 +308,7 @@ module habrad_cal_tb;
             strobe_count++;
             if (clk !== 1'b0 || rose - last_rise_edge != PERIOD / 2)
                 fail("strobe rose away from a falling edge");
-            if (step_after(edge_count) % 2 != 1 || step_after(edge_count) < 3)
+            if (!strobe_clock(edge_count))
                 fail($sformatf("strobe in step %0d", step_after(edge_count)));
             if (step_after(edge_count) == 3 && rose - unit_started != 3.5 * PERIOD)
                 fail("first strobe of a unit not 3.5 clocks after its selection");
@@ -309,14 +373,16 @@ module habrad_cal_tb;
             #1 if (mux !== expected_mux(count))
                 fail($sformatf("edge %0d: mux %b after sel %0d", count, mux, sel));
             #44;
-            if (strobe !== (step_after(count) >= 3 && step_after(count) % 2 == 1))
+            if (strobe !== strobe_clock(count))
                 fail($sformatf("edge %0d: strobe %b in the second half clock",
                                count, strobe));
         end
         checking = 1'b0;
 
-        if (strobe_count != 18)
-            fail($sformatf("run %0d: %0d strobes, expected 18", run, strobe_count));
+        if (strobe_count != 3 * UNIT_STROBES)
+            fail($sformatf("run %0d: %0d strobes, expected %0d", run, strobe_count,
+                           3 * UNIT_STROBES));
+        flip_first = !flip_first;
 
         // Residual against the comparator threshold
         final_code = {trim2, trim1, trim0};
@@ -393,7 +459,7 @@ module habrad_cal_tb;
         reset_phase("final");
         @(posedge clk);
         #30 rst_n = 1'b1;
-        repeat (19) @(posedge clk);
+        repeat (UNIT_CLOCKS + 2 + UNIT_CLOCKS - 3) @(posedge clk);
         #55 if (strobe !== 1'b1)
             fail("no strobe where the reset is placed");
         rst_n = 1'b0;

@@ -23,11 +23,11 @@ crst  rst_n   0 20f
 
 * sel walks the units in reset and again after ready
 vsel0 sel0_src 0 pwl(0 0 0.6u 0 0.601u {vdd} 1.2u {vdd} 1.201u 0
-+                    7.0u 0 7.001u {vdd} 7.5u {vdd} 7.501u 0)
++                    10.6u 0 10.601u {vdd} 11.1u {vdd} 11.101u 0)
 rsel0 sel0_src sel0 50
 csel0 sel0     0 20f
 vsel1 sel1_src 0 pwl(0 0 1.2u 0 1.201u {vdd} 2.0u {vdd} 2.001u 0
-+                    7.5u 0 7.501u {vdd})
++                    11.1u 0 11.101u {vdd})
 rsel1 sel1_src sel1 50
 csel1 sel1     0 20f
 
@@ -85,7 +85,7 @@ bcomp 0 decision i = v(strobe) / 1.8 * ((v(vout) > v(vzero) + {vcomp} ? 1.8 : 0)
 chold decision 0 1p
 rhold decision 0 1g
 
-.tran 1n 8u 0 5n
+.tran 1n 11.6u 0 5n
 
 .control
 set num_threads=1
@@ -121,12 +121,12 @@ echo "untrimmed1_mv = $&untrimmed1_mv"
 echo "untrimmed2_mv = $&untrimmed2_mv"
 
 * Final codes and residual per unit after ready
-meas tran code0_final find v(code0) at=7.9u
-meas tran code1_final find v(code1) at=7.9u
-meas tran code2_final find v(code2) at=7.9u
-meas tran residual0 find excess at=6.95u
-meas tran residual1 find excess at=7.45u
-meas tran residual2 find excess at=7.95u
+meas tran code0_final find v(code0) at=11.5u
+meas tran code1_final find v(code1) at=11.5u
+meas tran code2_final find v(code2) at=11.5u
+meas tran residual0 find excess at=10.55u
+meas tran residual1 find excess at=11.05u
+meas tran residual2 find excess at=11.55u
 let residual0_mv = residual0 * 1e3
 let residual1_mv = residual1 * 1e3
 let residual2_mv = residual2 * 1e3
