@@ -239,9 +239,15 @@ drawn. The stretch rows are printed and gate nothing.
 
 The crossings that the ranges of process, supply, temperature and passives
 allow are run by ``make crossings`` outside CI, and the cases once mended
-there are kept as rows of signoff/crossings.toml, which CI runs. The
-figures of the record, made on commit 39adbc9 without mismatch, are given
-in the table below.
+there are kept as rows of signoff/crossings.toml, which CI runs. In the
+clean-clone CI run of 687e7f1 those rows give a trimmed error of 0.35 to
+1.39 mV without mismatch, a loop phase margin of 73.1 degrees at least, a
+loop gain of 44.0 dB at least, a trim DAC LSB of 5.41 mV (5.59 mV at worst
+over 10 samples) at ff, 105 C, 1.98 V with resistors high, and a
+preamplifier gain of 12.9 at least. ``make crossings`` on the same commit
+wrote doc/crossings.rst with every bench at the five crossings. The
+figures of the crossings record made on commit 39adbc9, without mismatch
+and before the core's resistance extraction, are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -284,12 +290,15 @@ in the table below.
      - 0.998
      - 16.0
 
-On 40 samples of a second mismatch draw (``make mismatch``, same commit)
-the worst trimmed error is 3.94 mV at tt, 4.55 mV at ss_cold and 5.89 mV
-at ff_hot, so no unit of the 120 a corner exceeds 8 mV, and
-trim_sigma_ratio is 0.105 to 0.119. The worst trim DAC step between
-adjacent codes is 1.136 LSB, and the comparator's offset sigma over the
-same samples is 0.437 to 0.466 mV.
+On 40 samples of a second mismatch draw (``make mismatch``, commit
+687e7f1) the worst trimmed error is 3.41 mV at tt, 3.36 mV at ss_cold,
+3.03 mV at ff_hot and 3.96 mV at ff, 105 C, 1.98 V with resistors high, so
+no unit of the 120 a corner exceeds 8 mV, and trim_sigma_ratio is 0.151
+to 0.174. The worst trim DAC step between adjacent codes is 1.136 LSB, the
+LSB reaches 5.96 mV on one sample at that crossing against the 6.0 mV
+target, and the comparator's offset sigma over the same samples is 0.438
+to 0.467 mV. These transients are noiseless; the record of ``make noise``
+on 40 samples a corner is not made yet.
 
 6. Typical performance characteristics
 ======================================
@@ -299,8 +308,9 @@ Each plot below names under it the run and the commit that made it.
 The calibrated response at 1 GHz is shown below at tt, ss_cold and
 ff_hot, referred to the input by the nominal taps (upper panel), with its
 error from the fitted slope-1 line (lower panel). It is drawn from the
-range bench of the clean-clone CI run of b8dde23, on the extracted core.
-The band within 1 dB spans 38 dB at every corner. At the low end the
+range bench of the clean-clone CI run of 687e7f1, on the core's
+resistance extraction. The band within 1 dB spans 40 dB at tt and ff_hot
+(-28 to +12 dBm) and 44 dB at ss_cold (-36 to +8 dBm). At the low end the
 error grows because the trim residual of unit 0 becomes comparable with
 its response.
 
@@ -309,8 +319,12 @@ its response.
 
 The response against frequency at each unit's mid-range input (-14, -6
 and +2 dBm) is shown below as its change from the 0.5 GHz reading. It is
-drawn from the flat bench of the same run, on the extracted core, and
-stays within 0.13 dB from 0.5 to 2.5 GHz.
+drawn from the flat bench of the same run, on the core's resistance
+extraction, and stays within 0.97, 1.09 and 0.91 dB from 0.5 to 2.5 GHz at
+tt, ss_cold and ff_hot. The response falls with frequency, most in unit 2:
+the extraction holds 120 to 175 ohm between each coupling capacitor and
+its gates and loads the taps with it
+(doc/failures/coupled_gate_contacted_at_one_end.rst).
 
 .. image:: flat.png
    :alt: Response change against frequency
@@ -412,12 +426,15 @@ input rating.
 
 At ss_cold both ends of the 38 dB span sit within 0.07 dB of the band
 edge, so a 2 dB step either way leaves it. The 28 dB of the specification
-holds with 10 dB to spare at every corner and frequency.
+held with 10 dB to spare at every corner and frequency on that commit,
+whose core was a capacitance-only extraction. On the resistance extraction
+the response falls by up to 1.09 dB from 0.5 to 2.5 GHz, and the band is
+not recorded on it yet (signoff/pending, records_stale).
 
 The input return loss of the extracted core, loaded by its bias, trim
 DACs, mux and amplifier, is shown below for every unit selection. The
-values were computed from the raw files of the s11 bench of the CI run of b8dde23
-by the s11 post script, whose worst case equals the row's figure.
+values were computed from the raw files of the s11 bench of the CI run of
+687e7f1 by the s11 post script, whose worst case equals the row's figure.
 
 .. image:: s11.png
    :alt: S11 against frequency
@@ -425,16 +442,16 @@ by the s11 post script, whose worst case equals the row's figure.
 A calibration of the whole IP at tt with the input idle is shown below:
 VOUT-VZERO, the trim code of each unit and the RST_N and READY pins. The
 three units are read in reset at 2.3 to 3.0 us, searched one after another
-from the release at 3.0 us, and READY rises at 7.35 us. The run is the cal
-bench at tt of the clean-clone CI run of b8dde23, on the extracted core.
+from the release at 3.0 us, and READY rises at 12.15 us. The run is the
+cal bench at tt of the clean-clone CI run of 687e7f1, on the core's
+resistance extraction.
 
 .. image:: calibration.png
    :alt: Calibration waveform at tt
 
 The trimmed zero-level error of the worst unit over 40 samples of a second
 mismatch draw at tt, ss_cold and ff_hot is shown below. It comes from the
-runs of ``make mismatch`` (section 9) at commit 39adbc9, whose circuits
-are those of b8dde23.
+runs of ``make mismatch`` (section 9) at commit 687e7f1.
 
 .. image:: mismatch.png
    :alt: Zero-level error histogram
@@ -461,7 +478,9 @@ spreads of the transistor runs of ``make mismatch``, is shown below.
 .. image:: model_zero_error.png
    :alt: Model zero-level error histogram
 
-The drawn core (41,004 um2, 268 by 153 um) is shown below.
+The drawn core of commit 687e7f1 (50,085 um2, 265 by 189 um), plotted by
+``python3 layout/plot.py`` after ``make layout``, is shown below. The
+termination lies below unit 0, with its last segment 60 um wide.
 
 .. image:: core_layout.png
    :alt: Core layout
@@ -473,16 +492,22 @@ The drawn core (41,004 um2, 268 by 153 um) is shown below.
 ----------------------
 
 A unit's response is VOUT-VZERO once the unit is selected and VOUT has
-settled (200 ns after a change of SEL). The response of unit u is referred
+settled. After a change of SEL from a unit at the top of the output, VOUT
+is within 1 mV of its settled level after 197, 213 and 138 ns at tt,
+ss_cold and ff_hot (settle bench, clean-clone CI run of 687e7f1), so a
+reading should start 240 ns after the change. A change onto a unit driven
+past its full scale, where the output sits near VDD, creeps for longer:
+284 ns at tt for unit 0 at 1.38 V (doc/failures/settle_onto_the_rail.rst).
+Such a reading lies outside the hand-over below. The response of unit u is referred
 to the input by adding the nominal tap attenuation of the unit (0, 8 and
 16 dB for units 0, 1 and 2) to 10*log10 of the response in volts. The
-input power is this referred level less an intercept, which the range
-bench fits at 5.5 dB at tt, 8.9 dB at ss_cold and 3.5 dB at ff_hot (CI run
-of 8117783). The intercept moves with temperature, so an absolute reading
+input power is this referred level less an intercept, which
+habrad.fit.conformance puts at 6.3 dB at tt, 8.7 dB at ss_cold and 4.7 dB
+at ff_hot on the range bench's tables of the CI run of 687e7f1. The intercept moves with temperature, so an absolute reading
 needs a gain calibration in the system, while the slope and the range hold
-at every corner. The mid-range response changes by 1.42 to 1.65 dB from
+at every corner. The mid-range response changes by 1.28 to 1.47 dB from
 -40 to 105 C against the 0.5 dB of the stretch row (drift bench, CI run of
-b8dde23). The detector's
+687e7f1). The detector's
 strong-inversion gain falls 2.56 dB over that span, and the feedback
 resistors of the amplifier are generic poly so that the gain rises 5.7 %
 against it. Three attempts are recorded in doc/failures
@@ -542,37 +567,42 @@ The calibration runs by itself after every reset release. Its steps at
      - 0 to 0.15 us
      - Two CLK edges release the sequencer
    * - Unit 0
-     - 0.15 to 1.55 us
-     - Two clocks of settling, then six bits from the MSB, each set on one
-       rising edge, strobed from the falling edge 1.5 clocks later and
-       decided on the next rising edge. The centre bit rises after the
-       last decision.
+     - 0.15 to 3.15 us
+     - Two clocks of settling, then six bits from the MSB. Each trial is
+       set on a rising edge and strobed from the falling edge 1.5 clocks
+       later. The upper four bits are decided on the next rising edge.
+       The last two are strobed once a clock for nine clocks and decided
+       by the majority. The centre bit rises after the last decision.
    * - Unit 1
-     - 1.55 to 2.95 us
+     - 3.15 to 6.15 us
      - As unit 0
    * - Unit 2
-     - 2.95 to 4.35 us
+     - 6.15 to 9.15 us
      - As unit 0
    * - Release
-     - 4.35 us
+     - 9.15 us
      - READY rises, the strobe stays low, the mux follows SEL
 
-The calibration takes 44 clocks. The cal_time_us row measures 4.35 us from
-the RST_N edge to READY at every corner and sample. A unit's trim code
-ends at the highest code whose trial left VOUT below the comparator
-threshold, and the centre bit then moves the residual to within LSB/2 of
-it. The LSB at VOUT is about 5 to 8 mV over the corners and samples.
+The calibration takes 92 clocks. The cal_time_us row measures 9.15 us from
+the RST_N edge to READY at tt, ss_cold and ff_hot (cal bench, clean-clone
+CI run of 687e7f1). A unit's trim code ends at the highest code whose
+trial left VOUT below the comparator threshold, and the centre bit then
+moves the residual to within LSB/2 of it.
+
+The majority of the last two bits narrows the noise of the decisions where
+the search ends, as section 7.6 gives.
 
 7.4 Zero level before trim
 --------------------------
 
 The untrimmed zero-level error is reported against the 8 mV of the trimmed
 limit as a stretch row, and it is out of reach by design area. Over the 40
-samples of ``make mismatch`` at commit 39adbc9 (120 units a corner) its
-sigma at VOUT is 24.3 mV at tt, 28.2 mV at ss_cold and 21.6 mV at ff_hot.
+samples of ``make mismatch`` at commit 687e7f1 the sigma of unit 0's
+untrimmed error at VOUT is 21.8 mV at tt, 25.4 mV at ss_cold and 19.2 mV
+at ff_hot.
 A volt at the excited gate moves VOUT by 28.0, 34.3 and 22.9 V/V (gain times
 load times gm, from the model bench's cards of the CI run of b8dde23), so
-the offset referred to the gate is 0.82 to 0.94 mV. That is what a threshold
+the offset referred to the gate is 0.74 to 0.84 mV. That is what a threshold
 mismatch of the pair M1 and M2 (two 12/2.1 um halves each, 50.4 um2) gives
 with a Pelgrom coefficient near 4 mV um, so the pair sets it.
 
@@ -607,7 +637,7 @@ The views of the IP are listed in the table below.
      - ``make layout`` (layout/core.py, klayout.db)
    * - Extracted core
      - build/signoff/habrad/netlists/core.spice
-     - ``signoff run`` (Magic, capacitance only)
+     - ``signoff run`` (Magic, with resistance)
    * - Unit model
      - model/detector_unit.va
      - Verilog-A, compiled by OpenVAF in the model bench
@@ -622,6 +652,55 @@ The views of the IP are listed in the table below.
    * - Testbenches
      - benches/
      - ngspice decks, post scripts and logic benches
+
+7.6 Decision noise
+------------------
+
+The noise at the comparator input is an estimate from .noise of the closed
+chain, because ngspice's devices are silent in a transient. The noise bench
+holds unit 0 at code 32 with CENTRE low and the input terminated, and reads
+the preamplifier's output referred to its input, from 100 kHz to 10 GHz.
+Noise slower than 100 kHz moves every trial of a unit's 3.0 us search
+alike and is given apart. The figures of the noise bench from the
+clean-clone CI run of 687e7f1, on the core's resistance extraction, are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (mV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VOUT less VZERO, 100 kHz to 10 GHz
+     - 2.19
+     - 2.11
+     - 2.22
+   * - Comparator input, one strobe
+     - 2.04
+     - 1.95
+     - 2.06
+   * - Comparator input, majority of nine strobes
+     - 0.879
+     - 0.886
+     - 0.867
+   * - Below 100 kHz
+     - 0.61
+     - 0.70
+     - 0.54
+
+The detector's devices and load resistors give most of the noise, the
+amplifier about a ninth of it in power. The kit's poly resistors make
+noise in .noise although their models say isnoisy=0. The majority of nine
+strobes 100 ns apart narrows a decision by 2.46 times for independent
+noise, and a little less for the noise's 6 to 17 % correlation between
+strobes. Seven strobes left 1.0016 mV at ss_cold on the resistance
+extraction (doc/failures/decision_noise_on_resistance_extraction.rst). The
+decision_noise_mv row holds the voted figure to 1.0 mV at each corner.
+``make noise`` reruns the cal bench with seeded noise sources sized from
+this bench on 40 samples a corner and records the residual's spread in
+doc/noise.rst.
 
 8. Unit model
 =============
@@ -673,8 +752,9 @@ CI run are given below, with the codes and ranges of both searches.
 
 The search on the model can end one code away from the transistors'
 where the untrimmed offset of a nominal unit lies within a few microvolts
-of the comparator threshold, as at tt and ff_hot above. This is why the
-agreement is judged at the transistors' codes. The model holds no
+of the comparator threshold. In the CI run of 687e7f1 both searches end on
+the same code at every corner, and the agreement is judged at the
+transistors' codes all the same. The model holds no
 frequency dependence other than the gate coupling, no settling and no
 noise, and its output limit is fitted to the DC chain, not to a unit
 driven past full scale.
@@ -703,6 +783,10 @@ names the command and the commit that made it.
    * - doc/carrier.rst
      - ``make carrier``
      - calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt
+   * - doc/noise.rst
+     - ``make noise``
+     - the cal bench with seeded noise sources on 40 samples of a second
+       draw at tt, ss_cold and ff_hot, with the residual's spread
    * - doc/band.rst
      - ``make band``
      - the range bench at 0.5, 1 and 2.5 GHz at tt, ss_cold and ff_hot,

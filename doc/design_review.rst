@@ -328,9 +328,12 @@ The search ends with the trimmed output below the comparator's threshold
 by at most one step, and the centre cell then adds about half an LSB. The
 residual therefore lies between the centre step less the worst step, and
 the centre step, each in LSB, widened on both sides by the comparator's
-threshold. The terms below are the worst of ``make mismatch`` (40 samples
-of draw 2 at tt, ss_cold and ff_hot, commit 39adbc9), which runs the
-trim_dac, comparator and cal benches on the same samples.
+threshold and by the decision noise. The terms below are the worst of
+``make mismatch`` on commit 687e7f1 (40 samples of draw 2 at tt, ss_cold
+and ff_hot, and at ff, 105 C, 1.98 V with resistors high, the crossing
+with the largest LSB), which runs the trim_dac, comparator and cal benches
+on the same samples, and of the noise bench of the clean-clone CI run of
+the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -340,35 +343,330 @@ trim_dac, comparator and cal benches on the same samples.
      - Value
      - Run
    * - LSB at VOUT
-     - 4.9 to 7.9 mV
-     - trim_dac bench, make mismatch
+     - 3.38 to 5.96 mV
+     - trim_dac bench, make mismatch (largest at the crossing)
    * - Worst step between adjacent codes
      - 1.136 LSB
      - trim_dac bench, make mismatch (ss_cold)
    * - Centre step
      - 0.480 to 0.515 LSB
      - trim_dac bench, make mismatch
-   * - Comparator offset sigma
-     - 0.437 to 0.466 mV
+   * - Comparator offset, mean and three sigma
+     - -1.27 to +1.54 mV
      - comparator bench, make mismatch
-   * - Low side, (1.136 - 0.480) LSB + 3 sigma
-     - 6.6 mV
+   * - Decision noise, three sigma of a voted decision
+     - 2.66 mV
+     - noise bench (0.886 mV rms at ss_cold)
+   * - Low side at 5.96 mV, (1.136 - 0.480) LSB + 1.54 mV
+     - 5.5 mV; 7.0 mV with the noise added in power
      - at the largest LSB
-   * - High side, 0.515 LSB + 3 sigma
-     - 5.5 mV
+   * - High side at 5.96 mV, 0.515 LSB + 1.54 mV
+     - 4.6 mV; 6.1 mV with the noise added in power
      - at the largest LSB
 
-Over the 360 units the trimmed error is 0.72 to 5.89 mV, inside the 8 mV
-limit. The worst unit, unit 2 of sample 20006 at ff_hot (code 35, LSB
-5.5 mV, centre step 0.51 LSB), lies above its own high-side budget of
-about 4.5 mV. The bench of commit bd53500 showed the same kind of case
-(unit 0 of sample 20014 at ff_hot, 5.59 mV), whose waveform held the last
-trial at +2.77 mV, settled to 0.02 mV at the strobe, decided as below the
-threshold. The comparator alone at ff_hot has its threshold at +0.10 mV
-(model bench, nominal devices), and the search on the unit model over
-1,000 draws with the comparator spread of the same samples ends within
-4.71 mV at ff_hot (doc/model_records.rst). The threshold inside the IP at
-ff_hot, with the preamplifier driven by the amplifier's steps, therefore
-appears shifted by about +1 mV, which the bench of the comparator alone
-does not see. It is not characterised yet, and the margin to 8 mV is
-2.1 mV.
+The trimmed error of the worst unit of each sample is 0.34 to 3.41 mV
+over the 120 samples of the three corners and 0.48 to 3.96 mV over the 40
+of the crossing, inside the 8 mV limit. The transients are noiseless, so these figures leave the
+decision noise out; ``make noise`` adds it and its record of 40 samples a
+corner is not made yet (signoff/pending, noise_record). The LSB at the
+crossing reaches 5.96 mV on one sample of the 40 against the 6.0 mV
+target, where the 10 samples of CI reach 5.59 mV: the 1:9 branch mirrors
+leave 0.7 % of margin there, which a larger ratio would widen.
+
+The earlier threshold shift of about +1 mV at ff_hot was the time step of
+the whole-IP benches, which left the latch about four points across its
+regeneration. With a point every 0.2 ns through each decision window the
+cal bench at ff_hot decided the nominal die's +0.70 mV MSB trial as above
+the threshold, and its worst trimmed error over 10 seeds fell from 6.03 to
+4.03 mV (doc/failures/decision_time_step.rst).
+
+6. Review of the drawn core and the calibration
+================================================
+
+The landing with the drawn core, the third trim DAC, the PMOS StrongARM
+comparator and the unit model from block simulations was reviewed by
+reading its netlists, benches, layout script and model bench, and by runs
+outside CI: a resistance extraction of the drawn core, .noise of the
+closed chain, a search model with noise, and held-out cal, crossing and
+two-tone runs. The findings are listed in the table below. No limit was
+eased. Where the fix belongs to the model and its records, the finding is
+still open and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - A capacitance-only extraction keeps the schematic's ideal divider,
+       but the drawn chain held 22 ohm more in its RFIN lead (3.0 ohm),
+       its 2 um VSS strap to the rail (11.9 ohm) and its contacted tap
+       bands (2.4 ohm each). On a resistance extraction the core read
+       72.1 ohm, with taps -0.25, +2.27 and +5.93 dB from nominal, enough
+       to take the tt range from 38 to 16 dB.
+     - Serious
+     - Termination redrawn: RFIN on a stacked plate, tap bands one contact
+       wide, the last segment 60 um wide, and every ohm outside the
+       bodies counted in the segment lengths. The core is extracted with
+       resistance in every configuration. The divider bench then reads
+       49.99 ohm at tt and every tap within 0.041 dB at tt, ss_cold and
+       ff_hot, and S11 -19.0 dB at worst
+       (doc/failures/termination_as_first_drawn.rst).
+     - divider_rin_ohm, divider_tap0_db to divider_tap2_db and
+       core_s11_db in signoff/core.toml
+   * - R31
+     - .noise of the closed chain gives about 2 mV rms at VOUT, which a
+       search with no redundancy turns into a residual tail over 8 mV in
+       0.12 to 0.15 % of units.
+     - Serious
+     - Noise bench at every corner: 1.90 to 2.01 mV a single strobe at the
+       comparator input from 100 kHz up. The last two bits were first
+       decided by the majority of seven strobes, which left 0.95 to
+       0.98 mV on the capacitance-only core and up to 1.0016 mV on the
+       resistance extraction. Nine strobes leave 0.867 to 0.886 mV, and
+       the calibration takes 92 clocks (9.15 us)
+       (doc/failures/decision_noise_single_strobe.rst and
+       decision_noise_on_resistance_extraction.rst).
+     - noise bench, decision_noise_mv; logic bench (the vote);
+       ``make noise`` for the tail (record of 40 samples not made yet)
+   * - R32
+     - The LSB at VOUT follows the detector loads, so it reached 7.6 mV in
+       the IP (8.0 mV on the trim DAC bench) at ff, 105 C, 1.98 V with
+       resistors high, where the residual budget gives 7.8 mV, and that
+       crossing ran without mismatch.
+     - Serious
+     - Trim DAC branch mirrors at 1:9 instead of 1:6. The largest LSB is
+       5.40 mV at that crossing, 4.73 to 5.59 mV over the 10 samples of
+       CI and 4.43 to 5.96 mV over 40 samples of ``make mismatch`` there
+       (0.7 % inside the target), and the trim sigma ratio stays 0.15 to
+       0.17 (doc/failures/trim_dac_lsb_at_high_resistors.rst).
+     - trim_lsb_mv; crossing_trim_lsb_mv and crossing_trim_lsb_sampled_mv
+       in signoff/crossings.toml; ``make mismatch`` at that crossing
+   * - R33
+     - The model's agreement is judged only from the transistors' range
+       start to the half-gain point, with each unit's zero level copied
+       from the transistor calibration, so the model's own residual is
+       never judged.
+     - Serious
+     - Open: the whole sweep is to be judged, in dB above 8 mV and in mV
+       below, at the model's own zero level.
+     - signoff/pending (model_check_sweep)
+   * - R34
+     - The check's transistor readings are corrected by a gate sensitivity
+       taken from the model's own fits.
+     - Serious
+     - Open: each level is to be held until the gate's tail has settled,
+       with no correction.
+     - signoff/pending (model_check_sweep)
+   * - R35
+     - CI took 35.5 minutes, because the swapped trim DAC reran 30 seeded
+       cal runs and the divider slip reran the whole model bench.
+     - Serious
+     - The swapped trim DAC fails crossing_zero_error_mv (four nominal cal
+       runs). The model bench is split: model prints the model's range
+       from block simulations alone, in about 35 s at tt on the
+       capacitance-only extraction, and model_check the agreement.
+     - CI wall time on a clean clone (signoff/pending ci_time)
+   * - R36
+     - flatness_db read each frequency 90 to 150 ns after a change, inside
+       the gate's tail.
+     - Minor
+     - Every RF step held 450 ns and read over its last 180 ns, with
+       0.5 GHz read again at the end. The repeat agrees within 0.006 dB
+       at tt (doc/failures/flat_bench_unsettled_steps.rst). On the
+       resistance extraction the coupled gates, contacted at one end,
+       took the flatness to 1.57 to 1.80 dB; contacted at both ends they
+       give 0.97 dB at tt
+       (doc/failures/coupled_gate_contacted_at_one_end.rst).
+     - flat_repeat_db, flatness_db
+   * - R37
+     - The comparator bench bisected only over +-4 mV and judged a sigma,
+       so a systematic offset of several mV would pass.
+     - Minor
+     - Bisection over +-20 mV in 10 steps, a threshold at the edge of the
+       search printed as 1 V, and the mean with three sigma on both sides
+       held to 2.1 mV. The threshold shift inside the IP at ff_hot was the
+       time step of R41.
+     - comparator_offset_3sigma_mv
+   * - R38
+     - The Verilog-A view's defaults split coupling, load and gain unlike
+       the cards, and no machine-readable card is shipped.
+     - Minor
+     - Open.
+     - signoff/pending (model_view)
+   * - R39
+     - Nothing tests the comparator threshold, the check's readings, the
+       search or the card extraction against known answers.
+     - Minor
+     - Open.
+     - signoff/pending (model_view)
+   * - R40
+     - range_db is judged on the nominal die only.
+     - Minor
+     - Open: the range on the worst-residual sample and over 1,000 model
+       draws belongs to ``make records``.
+     - signoff/pending (records_stale)
+   * - R41
+     - The whole-IP benches stepped at up to 2 ns, so the latch's
+       regeneration at ff_hot got about four points and 39 of 540 held-out
+       decisions went against their input's sign.
+     - Serious
+     - A breakpoint source puts a point every 0.2 ns from 0.8 to 4.8 ns
+       after every falling clock edge in each whole-IP bench. At ff_hot
+       17 of 33 unit codes changed and the worst trimmed error of the 10
+       seeds fell from 6.03 to 4.03 mV, with no change at tt and ss_cold
+       (doc/failures/decision_time_step.rst).
+     - tests/test_decision.py (a decision within 1 mV of the threshold at
+       ff_hot against a 0.01 ns step); cal bench
+   * - R42
+     - The comparator's tail keeps 0.184 V at sf, -40 C, 1.62 V with
+       resistors high, with no row on it.
+     - Minor
+     - The comparator bench prints tail_vsd_v at every corner and at the
+       crossings of signoff/crossings.toml (0.56 V at tt). The sf crossing
+       is not among them and was not run here.
+     - comparator bench
+   * - R50
+     - A unit read right after one at the top of the output had not
+       settled within its 250 ns step (unit 1 at -4 dBm 5.6 mV low).
+     - Minor
+     - The amplifier's tail is doubled with 1.41 times its Miller
+       capacitor, so VOUT settles within 1 mV in 128 to 213 ns after a
+       change from the top, and the range bench reads from 240 ns after
+       a unit change (doc/failures/zero_amp_recovery_from_top.rst). The
+       change onto unit 0 at 0.38 V past its full scale creeps at the
+       rail for 284 ns at tt, which is printed and not judged
+       (doc/failures/settle_onto_the_rail.rst).
+     - settle_ns; settle_to_top_ns printed only (signoff/pending,
+       settle_to_top)
+   * - R51
+     - The cal bench and the range bench ended one code apart on the same
+       nominal circuit at ff_hot, which is 2.24 dB at -24 dBm against the
+       other bench's code.
+     - Minor
+     - The fine step of R41 removes the step error. The model check is to
+       take each code from the calibration in its own run (open).
+     - signoff/pending (model_check_sweep)
+
+7. Review of the revised plan and the return-loss variant
+=========================================================
+
+The revised budgets and the return-loss variant were reviewed by reading
+the specification and the plan alone, with the budgets recomputed. The
+findings are listed in the table below. No limit was eased. The variant is
+not built yet, so its findings stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - A VSS end labelled as a pin and joined by the level above only
+       moves R30's return out of the extraction. TAP2 moves 0.93 dB and
+       TAP1 0.26 dB for each ohm between the chain's end and the
+       detectors' sources.
+     - Serious
+     - The chain's end is strapped inside the core to one star point that
+       carries the M1 and M2 sources, the replica MIMs and the guard
+       rings, with the one VSS pin on it. The divider bench reads no
+       shared return between the chain and the sources.
+     - divider rows of signoff/core.toml (each tap against its own unit's
+       M1 source)
+   * - R44
+     - VB charges about 40 pF in the variant, so unit 0's first strobe
+       could come before the detector current has settled at ss_cold.
+     - Serious
+     - Open with the variant.
+     - signoff/pending (habrad_vswr)
+   * - R45
+     - At the largest LSB the budget gives 7.8 mV, and 1.9 mV of decision
+       noise puts 0.15 to 0.38 % of units over 8 mV.
+     - Serious
+     - LSB 5.40 mV at worst (R32) and 0.867 to 0.886 mV a decision
+       (R31). Nine votes would take the variant to 182 clocks, over its
+       15 us.
+     - as R31 and R32; signoff/pending (variant_votes)
+   * - R46
+     - A return-loss window of 0 to 20 dB with forward power up to
+       +12 dBm leaves the reflected reading outside the band common to
+       every corner.
+     - Serious
+     - Open with the variant: 0 to 14 dB with forward power from -2 to
+       +6 dBm.
+     - signoff/pending (habrad_vswr)
+   * - R47
+     - The variant's sampled cal row would add about 130 core-minutes to
+       CI.
+     - Serious
+     - Open with the variant: its samples are a make target.
+     - signoff/pending (habrad_vswr)
+   * - R48
+     - The variant's supply adds up to about 0.675 mA, 3.6 % under
+       0.7 mA.
+     - Minor
+     - Open with the variant: a target of 0.60 mA.
+     - signoff/pending (habrad_vswr)
+   * - R49
+     - An isolation limit of 3 mV is a leak of -41 dB, which alone gives
+       0.8 dB of error at 20 dB return loss.
+     - Minor
+     - Open with the variant: 0.3 mV, carrier on against off.
+     - signoff/pending (habrad_vswr)
+
+8. Found in the clean-clone CI run of f988d5a
+=============================================
+
+The first clean-clone CI run with every configuration on the core's
+resistance extraction (commit f988d5a) missed four items of
+signoff/habrad.toml, which this table lists with their fixes. The fixes
+are in commit 687e7f1, and section 1 of the README gives its CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - flatness_db read 1.57 to 1.80 dB against 1.5 dB. The coupled
+       gates were contacted at one end, which left 195 ohm between the
+       coupling capacitor and each gate on the extraction.
+     - Serious
+     - Each coupled finger is contacted at both ends
+       (doc/failures/coupled_gate_contacted_at_one_end.rst).
+     - flatness_db
+   * - C2
+     - decision_noise_mv read 1.0016 mV at ss_cold against 1.0 mV.
+     - Serious
+     - Nine strobes on each of the last two bits
+       (doc/failures/decision_noise_on_resistance_extraction.rst).
+     - decision_noise_mv; logic bench
+   * - C3
+     - settle_ns read 378 ns at tt, on the change onto unit 0 past its
+       full scale, where the output sits at the rail.
+     - Minor
+     - The row judges the two changes from the top, as it describes;
+       the change onto the top is printed and listed
+       (doc/failures/settle_onto_the_rail.rst).
+     - settle_ns; signoff/pending (settle_to_top)
+   * - C4
+     - The range bench and the model check ran past their 60 and 30
+       minutes at every corner, with the records of ``make mismatch``
+       and ``make noise`` running beside CI, so range_db and
+       model_agreement_db were not measured.
+     - Serious
+     - Their time-outs are 120 and 60 minutes. The CI time is open
+       against the 30 minutes it aims at.
+     - signoff/pending (ci_time)

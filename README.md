@@ -26,84 +26,118 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 ## 1. Results
 
 Every figure in the table below comes from one run: `bash .ci/run` with
-an empty HOME on a clean clone of commit b8dde23, which took 35.5 minutes
-on 8 cores and ran `signoff run` on signoff/habrad.toml, signoff/core.toml and
-signoff/crossings.toml. signoff/habrad.toml judges its rows at tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(1.98 V, 105 C, low), with seeds 1 to 10 for the mismatch rows, and ended
-in SIGNOFF PASS (21 of 21 rows, 3 of 3 planted faults). In every run the
-core is its Magic extraction (capacitance only), and the bias, trim DACs,
-mux, amplifier and comparator are schematics with estimated wire loads.
-Every whole-IP figure is the circuit with the calibration logic running in
-Icarus through d_cosim. The table gives the value at tt and the worst over
+an empty HOME on a clean clone of commit 687e7f1, which ran `signoff run`
+on signoff/habrad.toml, signoff/core.toml and signoff/crossings.toml and
+took 101 minutes on 8 cores. For most of that time `make mismatch` and
+`make noise` ran beside it, for its first 70 minutes at an equal share of
+the cores and then at a lower priority. signoff/habrad.toml
+judges its rows at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 105 C, low), with seeds 1 to 10 for
+the mismatch rows, and ended in SIGNOFF PASS (26 of 26 rows, 2 of 2
+planted faults). signoff/crossings.toml ended in SIGNOFF PASS (8 of 8
+rows, 1 of 1 planted fault). signoff/core.toml ended in SIGNOFF OPEN, with
+only core_s11_db open for its listed reason (section 4). In every run the
+core is its Magic extraction with resistance, and the bias, trim DACs, mux,
+amplifier and comparator are schematics with estimated wire loads. Every
+whole-IP figure is the circuit with the calibration logic running in
+Icarus through d_cosim, with a time point every 0.2 ns through each
+comparator decision. The table gives the value at tt and the worst over
 the corners and seeds. doc/datasheet.rst gives every row with its minimum,
-typical and maximum, the plots and the application notes. The commits
-after b8dde23 change the documents and signoff/pending, and one circuit:
-the amplifier's generic poly feedback strips gain the capacitance to
-substrate that the kit's model leaves out
-(doc/failures/generic_poly_body_capacitance.rst). With it, the short
-benches rerun outside CI give a phase margin of 66.6 degrees and a
-zero-level error of 6.03 mV at worst, both within their limits.
+typical and maximum, the plots and the application notes.
+
+Since the CI run of b8dde23 that the last table came from, the
+termination was redrawn for a resistance extraction
+(doc/failures/termination_as_first_drawn.rst), the coupled gates are
+contacted at both ends (coupled_gate_contacted_at_one_end.rst), the trim
+DAC's branch mirrors are 1:9 (trim_dac_lsb_at_high_resistors.rst), the
+amplifier's tail is doubled (zero_amp_recovery_from_top.rst), and the last
+two bits of each search are decided by a majority of nine strobes, so the
+calibration takes 92 clocks (decision_noise_single_strobe.rst and
+decision_noise_on_resistance_extraction.rst). The first clean-clone CI run
+on the resistance extraction (f988d5a) missed flatness_db,
+decision_noise_mv and settle_ns and ran the range bench and the model
+check past their time-outs; doc/design_review.rst section 8 lists those
+misses and their fixes.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| Input range at 1 GHz, calibrated | at least 28 | 38 | 38 (every corner) | dB |
-| Zero-level error after trim, worst unit | at most 8 | 3.83 | 4.56 (ff_hot sample 2) | mV |
-| Zero-level error before trim, worst unit | reported | 50.1 | 61.2 (ss_cold sample 8) | mV |
-| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.134 | 0.148 (ss_cold, sigma of 10 samples) | ratio |
-| Calibration time from RST_N release | at most 15 | 4.35 | 4.35 (ss_cold) | us |
-| Amplifier loop phase margin, 5 pF | at least 55 | 91.3 | 78.2 (ff_hot) | deg |
-| S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.5 | -17.6 (ss_cold) | dB |
-| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.116 | 0.129 (ff_hot) | dB |
-| Supply current, 1.8 V, 27 C | at most 0.7 | 0.440 | 0.441 (ss_cold models at 27 C, 1.8 V) | mA |
-| Slope about mid-range, worst unit | 0.9 to 1.1 | 1.006 | 0.963 (ss_cold) | dB/dB |
-| Model against a transient of the calibrated chain | at most 0.5 | 0.153 | 0.221 (ss_cold) | dB |
-| Model input range, 0.5 dB steps | at least 28 | 38.5 | 38.5 (every corner) | dB |
+| Input range at 1 GHz, calibrated | at least 28 | 40 | 40 (tt and ff_hot; 44 at ss_cold) | dB |
+| Zero-level error after trim, worst unit | at most 8 | 2.27 | 2.80 (ff_hot sample 10) | mV |
+| Zero-level error before trim, worst unit (stretch) | at most 8 | 70.6 | 81.9 (ss_cold sample 9) | mV |
+| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.102 | 0.114 (ss_cold, sigma of 10 samples) | ratio |
+| Calibration time from RST_N release | at most 15 | 9.15 | 9.15 (tt) | us |
+| Amplifier loop phase margin, 5 pF | at least 55 | 86.8 | 73.4 (ff_hot) | deg |
+| S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.95 | -18.64 (ff_hot) | dB |
+| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.971 | 1.092 (ss_cold) | dB |
+| Supply current, 1.8 V, 27 C | at most 0.7 | 0.455 | 0.456 (ss_cold models at 27 C, 1.8 V) | mA |
+| Slope about mid-range, worst unit | 0.9 to 1.1 | 0.972 | 0.971 (ff_hot) | dB/dB |
+| Model against a transient of the calibrated chain | at most 0.5 | 0.097 | 0.102 (ss_cold) | dB |
+| Model input range, 0.5 dB steps | at least 28 | 41.5 | 40.5 (ff_hot) | dB |
+| Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.41 | 1.47 (ss_cold) | dB |
+| Decision noise at the comparator, nine strobes | at most 1.0 | 0.879 | 0.886 (ss_cold) | mV |
+| Settling after a unit change from the top | at most 240 | 197 | 213 (ss_cold) | ns |
+| Trim DAC LSB at VOUT | at most 6 | 4.57 | 5.59 (ff, 105 C, 1.98 V, resistors high, sample 5) | mV |
 | Trim DAC worst step between adjacent codes | at most 1.25 | 1.098 | 1.129 (ss_cold sample 2) | LSB |
-| Comparator input offset sigma | at most 0.7 | 0.467 | 0.467 (tt, sigma of 10 samples) | mV |
+| Comparator input offset sigma | at most 0.7 | 0.468 | 0.468 (tt, sigma of 10 samples) | mV |
+| Comparator offset, mean and three sigma | -2.1 to 2.1 | -1.58 to 1.23 | same (tt, 10 samples) | mV |
 | Comparator resolve time at 0.5 and 1 mV | at most 25 | 1.4 | 5.09 (ss_cold) | ns |
-| Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.53 | 1.65 (ss_cold) | dB |
 
-The trim DAC and comparator rows are targets of the residual budget (the
-design review, section 5), not rows of the specification. In the same run
-the drawn core (41,004 um2) passed DRC and LVS and the planted layout
-fault failed LVS.
+The rows from decision noise down are the project's own, not rows of the
+specification: the noise, trim DAC and comparator rows are targets of the
+residual budget (doc/design_review.rst section 5), and the settling row
+holds the range bench's read delay. The trim DAC LSB at the largest-LSB
+crossing comes from signoff/crossings.toml. In the same run the drawn core
+(50,085 um2) passed DRC and LVS, the planted layout fault failed LVS, and
+on the core's resistance extraction the divider read 49.99 ohm at tt and
+every tap within 0.041 dB of its nominal ratio at tt, ss_cold and ff_hot.
+The planted divider slip and swapped trim DAC were caught. At the
+crossings of signoff/crossings.toml the trimmed error is 1.39 mV at worst
+and the loop phase margin 73.1 degrees at least. After a change onto
+unit 0 driven 0.38 V past its full scale, where the output sits at the
+rail, VOUT creeps for 284 ns at tt; the settle bench prints it and no row
+judges it (section 4).
 
 The unit model (model/detector_unit.va) takes every parameter from block
 simulations of the extracted core and the schematic blocks at the corner:
 the gate coupling by AC, an EKV drain current fitted to a DC sweep of the
 excited device, the load, gain and swing of the chain from a DC current
 drawn from OUTN, the trim DAC at its codes and the comparator's threshold.
-The model bench then runs the whole IP's own calibration and a transient
-of the calibrated chain (three copies of the analog top, each reading one
-unit over its own window in 2 dB steps), and judges the model at the
-transistors' codes. The search on the model ends one code away from the
-transistors' at tt and ff_hot, where the nominal untrimmed offset lies
-within microvolts of the threshold. In 2 dB steps the check and the model
-give the same range at tt (38 dB) and ff_hot (36 dB), and at ss_cold the
-check reads 36 dB from -28 dBm against the model's 38 dB from -30 dBm.
-The planted divider slip takes model_range_db below 28 dB at every corner.
+The model bench prints the model's range in 0.5 dB steps from those block
+simulations and the model's own search. The model check then runs the
+whole IP's own calibration and a transient of the calibrated chain (three
+copies of the analog top, each reading one unit over its own window in
+2 dB steps), and judges the model at the transistors' codes. In the CI run
+of 687e7f1 the search on the model ends on the transistors' code of unit 0
+at every corner (30, 30 and 29 at tt, ss_cold and ff_hot), and in 2 dB
+steps the check reads 40 dB at every corner against the model's 40, 44 and
+40 dB. The planted divider slip took model_range_db to 22.5, 27 and
+22.5 dB, and the planted swapped trim DAC took crossing_zero_error_mv to
+119 to 180 mV at its four crossings.
 
 The records made outside CI are listed in the table below. Each names the
 command and the commit that made it.
 
 | Record | Target | Commit | What it holds |
 |---|---|---|---|
-| doc/crossings.rst | `make crossings` | 39adbc9 | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings |
-| doc/mismatch.rst | `make mismatch` | 39adbc9 | cal, trim DAC and comparator benches on 40 samples of draw 2 at every corner |
+| doc/crossings.rst | `make crossings` | 687e7f1 | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings |
+| doc/mismatch.rst | `make mismatch` | 687e7f1 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
+| doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
-39adbc9 and 92378c8 hold the circuits of b8dde23. 8bd3f2a predates the
-generic poly feedback resistors of the amplifier, which leave the gain at
-27 C unchanged. At the crossings the trimmed error is 1.64 to 3.03 mV, the
-phase margin 77.9 to 108.4 degrees and S11 -15.7 dB at worst. On 40
-samples of draw 2 the worst trimmed error is 3.94, 4.55 and 5.89 mV at tt,
-ss_cold and ff_hot, and the model's search over 1,000 draws a corner with
-the same spreads ends within 4.83 mV. The range holds 38 dB at 0.5, 1 and
-2.5 GHz at every corner, with 0.04 to 0.07 dB to spare at the ends at
-ss_cold.
+On the 40 samples of doc/mismatch.rst the worst unit's trimmed error is
+3.41, 3.36 and 3.03 mV at tt, ss_cold and ff_hot and 3.96 mV at the
+largest-LSB crossing, where the LSB reaches 5.96 mV on one sample against
+the 6.0 mV target; those transients are noiseless. doc/crossings.rst is
+of 687e7f1 as well, and the other records predate it. 39adbc9 and 92378c8
+hold the circuits of b8dde23, and
+8bd3f2a predates the generic poly feedback resistors of the amplifier.
+All of them predate the core's resistance extraction and the nine-strobe
+vote, so they stand for those commits only and are listed in
+signoff/pending (records_stale, noise_record).
+On the resistance extraction the range at 1 GHz is given by the CI run of
+687e7f1 in the table above, not by `make band`.
 
 ## 2. Use
 
@@ -122,9 +156,10 @@ The make targets are listed in the table below.
 | Target | Job |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds |
-| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (about 15 minutes of one core) |
+| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (70 minutes of one core in the CI run of 687e7f1, beside other runs) |
 | `make check` | Python packages, logic build, layout, tests, then `signoff run` on every configuration in signoff/, side by side (the CI job) |
 | `make crossings`, `make mismatch`, `make carrier`, `make band` | the records of section 1 |
+| `make noise` | the cal bench with seeded noise sources sized by the noise bench, 40 samples a corner, into doc/noise.rst (several hours of two cores; NOISE_JOBS sets the cores) |
 | `make records` | the model records, after `make mismatch` |
 | `make plots` | the datasheet's table, model cards and plots from the last `make check` |
 
@@ -151,17 +186,24 @@ that is not met or not built yet, with its reason, and CI prints it. The
 items are the following.
 
 - signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
-  extracted core (-18.5 dB at tt, -17.6 dB at ss_cold, in the CI run of
-  b8dde23), but signoff counts it as met on the schematic only, since the
-  bench's loads have no layout. DRC, LVS, extraction and the planted layout
-  fault pass.
-- The untrimmed error (stretch, 12.7 to 61.2 mV) is out of reach by area,
+  core's resistance extraction (-18.95 dB at tt and -18.64 dB at ff_hot in
+  the CI run of 687e7f1), but signoff counts it as met on the schematic
+  only, since the bench's loads have no layout. DRC, LVS, extraction, the
+  divider rows and the planted layout fault pass.
+- The untrimmed error (stretch, 8.3 to 81.9 mV) is out of reach by area,
   as the datasheet's section 7.4 shows; the trim removes it.
-- The temperature drift (stretch, 1.42 to 1.65 dB) is unmet after three
+- The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 35.5 minutes against the 30 it aims at, because the planted
-  divider fault reruns the model bench, whose transistor check takes 6 to
-  8 minutes a corner.
+- CI took 101 minutes against the 30 it aims at. The range bench on the
+  core's resistance extraction takes up to about 80 minutes a corner, and
+  the model check runs three calibrated chains a corner.
+- The records of section 1 other than those of 687e7f1 predate its
+  circuits, and the noise record of 40 samples a corner is not made yet.
+- The change onto a unit driven past its full scale creeps at the rail
+  for 284 ns at tt; the settle bench prints it and no row judges it.
+- The model check's whole sweep, the model view's per-corner cards and
+  tests, and the return-loss variant habrad_vswr are not built yet. Nine
+  votes would take the variant's calibration over its 15 us.
 
 ## 5. Contents
 
