@@ -65,21 +65,24 @@ XBC NP NN CENTRE SRCC VDD VSS trim_dac_switch
 * ----------------------------------------------------------------------------
 * Branch mirrors
 * ----------------------------------------------------------------------------
-* Each branch diode of 9 fingers is copied at 1:9 into the opposite output,
-* so one unit moved to the P branch sinks 25 nA more from OUTN and 25 nA
-* less from OUTP. The ratio sets the LSB but no step. The LSB follows RL,
-* and at 1:6 it reached 8.0 mV at ff, 105 C, 1.98 V with high resistors.
+* Each branch diode of 10 fingers is copied at 1:10 into the opposite
+* output, so one unit moved to the P branch sinks 22.5 nA more from OUTN
+* and 22.5 nA less from OUTP. The ratio sets the LSB but no step. The LSB
+* follows RL: at ff, 105 C, 1.98 V with high resistors it reached 8.0 mV
+* at 1:6, and at 1:9 its 6 % mismatch spread put 40 samples up to 6.1 mV.
+* At 1:10 those 40 samples stay within 5.6 mV, and the untrimmed offset's
+* sigma is 0.126 of the half-range at ss_cold over the cal bench's seeds.
 * The 4-unit bleeds keep both diodes near 0.9 uA at the end codes, where
 * the diode pole would otherwise take microseconds to settle a trial.
-XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=63 L=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+XNPD NP   NP VSS VSS sky130_fd_pr__nfet_01v8 W=70 L=2 nf=10 ad=20.3 as=20.3 pd=145.8 ps=145.8
 XNPO OUTN NP VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
-XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=63 L=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+XNND NN   NN VSS VSS sky130_fd_pr__nfet_01v8 W=70 L=2 nf=10 ad=20.3 as=20.3 pd=145.8 ps=145.8
 XNNO OUTP NN VSS VSS sky130_fd_pr__nfet_01v8 W=7  L=2 nf=1 ad=2.03  as=2.03  pd=14.58 ps=14.58
 XBLP NP   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XBLN NN   VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Common-mode sources
-* The mirrors sink about 0.9 uA from each output at code 32. These
+* The mirrors sink about 0.8 uA from each output at code 32. These
 * sources put about 2.5 uA back, so that OUTP and OUTN keep roughly the
 * 1.35 uA lift of a PMOS-only DAC, which the amplifier's input headroom
 * was set with. Half-width fingers give the odd total.
