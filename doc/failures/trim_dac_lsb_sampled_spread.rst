@@ -17,7 +17,7 @@ Cause
 -----
 The nominal LSB left 0.59 mV, 1.8 sigma, to the target. The spread is the
 mismatch of the unit fingers, the regulator's copy devices and the branch
-mirrors together, and no one of them sets it. Four trials with the same
+mirrors together, and no one of them sets it. Six trials with the same
 command, each on 40 samples, gave the figures below.
 
 ==========================================  =======  ============  ======
