@@ -6,7 +6,7 @@ Cause
 On the core's resistance extraction the flat bench read 1.66, 1.80 and
 1.57 dB from 0.5 to 2.5 GHz at tt, ss_cold and ff_hot against the
 specification's 1.5 dB, with unit 2 the worst (clean-clone CI run of
-f988d5a). The capacitance-only extraction had read 0.127 dB at tt. Each
+f988d5a, a commit lost with its machine before it landed). The capacitance-only extraction had read 0.127 dB at tt. Each
 12 um finger of M1A and M1B was contacted only at its top end, and the
 extraction put 195 and 199 ohm between the coupling capacitor's plate and
 the two gates. With the gate capacitance that pole took 0.63 dB of gate

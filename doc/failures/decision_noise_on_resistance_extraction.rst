@@ -4,12 +4,12 @@ Decision noise of seven strobes on the resistance extraction
 Failure
 -------
 With the core on its resistance extraction, the noise bench of the
-clean-clone CI run of f988d5a gave 0.997, 1.0016 and 0.980 mV a voted
-decision at tt, ss_cold and ff_hot against the design target of 1.0 mV.
+clean-clone CI run of f988d5a (a commit lost with its machine before it
+landed) gave 0.997, 1.0016 and 0.980 mV a voted decision at tt, ss_cold
+and ff_hot against the design target of 1.0 mV.
 The capacitance-only core had given 0.95 to 0.98 mV. Contacting the
 coupled gates at both ends left ss_cold at 1.0011 mV (``signoff sim
-signoff/habrad.toml noise --corner ss_cold``, uncommitted tree on
-fc90a81).
+signoff/habrad.toml noise --corner ss_cold`` on an uncommitted tree).
 
 Cause
 -----
