@@ -308,9 +308,9 @@ Each plot below names under it the run and the commit that made it.
 The calibrated response at 1 GHz is shown below at tt, ss_cold and
 ff_hot, referred to the input by the nominal taps (upper panel), with its
 error from the fitted slope-1 line (lower panel). It is drawn from the
-range bench of the clean-clone CI run of 687e7f1, on the core's
-resistance extraction. The band within 1 dB spans 40 dB at tt and ff_hot
-(-28 to +12 dBm) and 44 dB at ss_cold (-36 to +8 dBm). At the low end the
+range bench of the clean-clone CI run of b85be42, on the core's
+resistance extraction. The band within 1 dB spans 40 dB at every corner,
+from -28 to +12 dBm at tt and ff_hot and from -32 to +8 dBm at ss_cold. At the low end the
 error grows because the trim residual of unit 0 becomes comparable with
 its response.
 
@@ -434,7 +434,7 @@ not recorded on it yet (signoff/pending, records_stale).
 The input return loss of the extracted core, loaded by its bias, trim
 DACs, mux and amplifier, is shown below for every unit selection. The
 values were computed from the raw files of the s11 bench of the CI run of
-687e7f1 by the s11 post script, whose worst case equals the row's figure.
+b85be42 by the s11 post script, whose worst case equals the row's figure.
 
 .. image:: s11.png
    :alt: S11 against frequency
@@ -443,7 +443,7 @@ A calibration of the whole IP at tt with the input idle is shown below:
 VOUT-VZERO, the trim code of each unit and the RST_N and READY pins. The
 three units are read in reset at 2.3 to 3.0 us, searched one after another
 from the release at 3.0 us, and READY rises at 12.15 us. The run is the
-cal bench at tt of the clean-clone CI run of 687e7f1, on the core's
+cal bench at tt of the clean-clone CI run of b85be42, on the core's
 resistance extraction.
 
 .. image:: calibration.png
@@ -478,7 +478,7 @@ spreads of the transistor runs of ``make mismatch``, is shown below.
 .. image:: model_zero_error.png
    :alt: Model zero-level error histogram
 
-The drawn core of commit 687e7f1 (50,085 um2, 265 by 189 um), plotted by
+The drawn core of commit b85be42 (50,085 um2, 265 by 189 um), plotted by
 ``python3 layout/plot.py`` after ``make layout``, is shown below. The
 termination lies below unit 0, with its last segment 60 um wide.
 
@@ -494,23 +494,24 @@ termination lies below unit 0, with its last segment 60 um wide.
 A unit's response is VOUT-VZERO once the unit is selected and VOUT has
 settled. After a change of SEL from a unit at the top of the output, VOUT
 is within 1 mV of its settled level after 197, 213 and 138 ns at tt,
-ss_cold and ff_hot (settle bench, clean-clone CI run of 687e7f1), so a
+ss_cold and ff_hot (settle bench, clean-clone CI run of b85be42), so a
 reading should start 240 ns after the change. A change onto a unit driven
 past its full scale, where the output sits near VDD, creeps for longer:
-284 ns at tt for unit 0 at 1.38 V (doc/failures/settle_onto_the_rail.rst).
-Such a reading lies outside the hand-over below. The response of unit u is referred
-to the input by adding the nominal tap attenuation of the unit (0, 8 and
-16 dB for units 0, 1 and 2) to 10*log10 of the response in volts. The
-input power is this referred level less an intercept, which
-habrad.fit.conformance puts at 6.3 dB at tt, 8.7 dB at ss_cold and 4.7 dB
-at ff_hot on the range bench's tables of the CI run of 687e7f1. The intercept moves with temperature, so an absolute reading
-needs a gain calibration in the system, while the slope and the range hold
-at every corner. The mid-range response changes by 1.28 to 1.47 dB from
--40 to 105 C against the 0.5 dB of the stretch row (drift bench, CI run of
-687e7f1). The detector's
-strong-inversion gain falls 2.56 dB over that span, and the feedback
-resistors of the amplifier are generic poly so that the gain rises 5.7 %
-against it. Three attempts are recorded in doc/failures
+282 ns at tt for unit 0 at 1.38 V (doc/failures/settle_onto_the_rail.rst).
+Such a reading lies outside the hand-over below. The response of unit u is
+referred to the input by adding the nominal tap attenuation of the unit
+(0, 8 and 16 dB for units 0, 1 and 2) to 10*log10 of the response in
+volts. The input power is this referred level less an intercept, which
+habrad.fit.conformance puts at 5.4 dB at tt, 8.5 dB at ss_cold and 3.5 dB
+at ff_hot on the range bench's tables of the CI run of b85be42. The
+intercept moves with temperature, so an absolute reading needs a gain
+calibration in the system, while the slope and the range hold at every
+corner. The mid-range response changes by 1.28 to 1.47 dB from -40 to
+105 C against the 0.5 dB of the stretch row (drift bench, CI run of
+b85be42).
+The detector's strong-inversion gain falls 2.56 dB over that span, and the
+feedback resistors of the amplifier are generic poly so that the gain
+rises 5.7 % against it. Three attempts are recorded in doc/failures
 (temperature_drift_attempt_1 to _3). A full correction needs a gain that
 rises 1.33 times, and the kit's two poly kinds give 1.06 times.
 
@@ -519,7 +520,7 @@ response is below 0.6 V is read, and unit 2 when none is. The threshold
 lies 2.2 dB below a unit's full scale of 1.0 V, and the next unit then
 reads near 0.1 V, far above its trim residual. At tt unit 0 hands over
 near -8 dBm and unit 1 near 0 dBm. The full-scale inputs (1.0 V or 1 dB
-off the line) are -5.9, +2.1 and +10.1 dBm at tt.
+off the line) are -5.7, +2.3 and +10.3 dBm at tt.
 
 7.2 Video bandwidth and modulated signals
 -----------------------------------------
@@ -585,7 +586,7 @@ The calibration runs by itself after every reset release. Its steps at
 
 The calibration takes 92 clocks. The cal_time_us row measures 9.15 us from
 the RST_N edge to READY at tt, ss_cold and ff_hot (cal bench, clean-clone
-CI run of 687e7f1). A unit's trim code ends at the highest code whose
+CI run of b85be42). A unit's trim code ends at the highest code whose
 trial left VOUT below the comparator threshold, and the centre bit then
 moves the residual to within LSB/2 of it.
 
@@ -662,7 +663,7 @@ holds unit 0 at code 32 with CENTRE low and the input terminated, and reads
 the preamplifier's output referred to its input, from 100 kHz to 10 GHz.
 Noise slower than 100 kHz moves every trial of a unit's 3.0 us search
 alike and is given apart. The figures of the noise bench from the
-clean-clone CI run of 687e7f1, on the core's resistance extraction, are
+clean-clone CI run of b85be42, on the core's resistance extraction, are
 given in the table below.
 
 .. list-table::
@@ -675,16 +676,16 @@ given in the table below.
      - ff_hot
    * - VOUT less VZERO, 100 kHz to 10 GHz
      - 2.19
-     - 2.11
+     - 2.10
      - 2.22
    * - Comparator input, one strobe
-     - 2.04
+     - 2.03
      - 1.95
      - 2.06
    * - Comparator input, majority of nine strobes
-     - 0.879
-     - 0.886
-     - 0.867
+     - 0.878
+     - 0.885
+     - 0.866
    * - Below 100 kHz
      - 0.61
      - 0.70
@@ -752,7 +753,7 @@ CI run are given below, with the codes and ranges of both searches.
 
 The search on the model can end one code away from the transistors'
 where the untrimmed offset of a nominal unit lies within a few microvolts
-of the comparator threshold. In the CI run of 687e7f1 both searches end on
+of the comparator threshold. In the CI run of b85be42 both searches end on
 the same code at every corner, and the agreement is judged at the
 transistors' codes all the same. The model holds no
 frequency dependence other than the gate coupling, no settling and no

@@ -427,7 +427,7 @@ still open and stands in signoff/pending.
        comparator input from 100 kHz up. The last two bits were first
        decided by the majority of seven strobes, which left 0.95 to
        0.98 mV on the capacitance-only core and up to 1.0016 mV on the
-       resistance extraction. Nine strobes leave 0.867 to 0.886 mV, and
+       resistance extraction. Nine strobes leave 0.866 to 0.885 mV, and
        the calibration takes 92 clocks (9.15 us)
        (doc/failures/decision_noise_single_strobe.rst and
        decision_noise_on_resistance_extraction.rst).
@@ -439,11 +439,14 @@ still open and stands in signoff/pending.
        resistors high, where the residual budget gives 7.8 mV, and that
        crossing ran without mismatch.
      - Serious
-     - Trim DAC branch mirrors at 1:9 instead of 1:6. The largest LSB is
-       5.40 mV at that crossing, 4.73 to 5.59 mV over the 10 samples of
-       CI and 4.43 to 5.96 mV over 40 samples of ``make mismatch`` there
-       (0.7 % inside the target), and the trim sigma ratio stays 0.15 to
-       0.17 (doc/failures/trim_dac_lsb_at_high_resistors.rst).
+     - Trim DAC branch mirrors at 1:10 instead of 1:6. At 1:9 a fresh
+       draw of 40 samples there reached 6.13 mV. The largest LSB is now
+       4.88 mV at that crossing, 4.27 to 5.04 mV over the 10 samples of
+       CI and 4.27 to 5.54 mV over 40 samples of the trim DAC bench
+       there, and the trim sigma ratio is 0.103 to 0.126 over the 10
+       samples of CI
+       (doc/failures/trim_dac_lsb_at_high_resistors.rst and
+       trim_dac_lsb_sampled_spread.rst).
      - trim_lsb_mv; crossing_trim_lsb_mv and crossing_trim_lsb_sampled_mv
        in signoff/crossings.toml; ``make mismatch`` at that crossing
    * - R33
@@ -591,7 +594,7 @@ not built yet, so its findings stand in signoff/pending.
      - At the largest LSB the budget gives 7.8 mV, and 1.9 mV of decision
        noise puts 0.15 to 0.38 % of units over 8 mV.
      - Serious
-     - LSB 5.40 mV at worst (R32) and 0.867 to 0.886 mV a decision
+     - LSB 4.88 mV at worst (R32) and 0.866 to 0.885 mV a decision
        (R31). Nine votes would take the variant to 182 clocks, over its
        15 us.
      - as R31 and R32; signoff/pending (variant_votes)
@@ -627,8 +630,11 @@ not built yet, so its findings stand in signoff/pending.
 
 The first clean-clone CI run with every configuration on the core's
 resistance extraction (commit f988d5a) missed four items of
-signoff/habrad.toml, which this table lists with their fixes. The fixes
-are in commit 687e7f1, and section 1 of the README gives its CI run.
+signoff/habrad.toml, which this table lists with their fixes. That commit
+and the next one were lost with their machine before they landed, and
+their figures are quoted from the failure notes written at the time. The
+fixes are in commit a92ba38, and section 1 of the README gives the CI run
+of b85be42.
 
 .. list-table::
    :header-rows: 1
@@ -670,3 +676,30 @@ are in commit 687e7f1, and section 1 of the README gives its CI run.
      - Their time-outs are 120 and 60 minutes. The CI time is open
        against the 30 minutes it aims at.
      - signoff/pending (ci_time)
+
+9. Found in the clean-clone CI run of 2efb8df
+=============================================
+
+The clean-clone CI run of 2efb8df, the first with the 1:10 branch
+mirrors, missed one item of signoff/habrad.toml. The table below lists it
+with its fix, which is in commit b85be42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - detect_slope was not measured at ss_cold, because the detect bench
+       ran past its 30 minutes there with ``make mismatch``, ``make
+       noise`` and ``make crossings`` running beside CI. tt took 24
+       minutes in the same run.
+     - Minor
+     - The detect bench's time-out is 60 minutes, as in
+       signoff/crossings.toml. The CI time is open against the 30
+       minutes it aims at.
+     - detect_slope; signoff/pending (ci_time)

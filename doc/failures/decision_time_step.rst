@@ -37,3 +37,7 @@ the first setting, with the worst trimmed error 3.52, 4.04 and 4.03 mV at
 tt, ss_cold and ff_hot. It costs 1.4 times on a cal run at tt (36 s against
 25 s of one core) and 1.03 times on the range run at tt (16.3 against
 15.8 core-minutes, with the same 38 dB range).
+
+Commit fb8b902 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

@@ -22,3 +22,7 @@ Every RF step of the flat bench is held 450 ns and read over its last
 The post script reads 0.5 GHz twice and reports their difference as
 flat.repeat_db, held to 0.05 dB by the row flat_repeat_db. The same run
 then gives 0.0057 dB for the repeat and 0.127 dB of flatness at tt.
+
+Commit 59008e2 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

@@ -20,3 +20,7 @@ The bench's time-out is 30 minutes. At tt on the circuit of commit
 a8187f3, with the time-out raised, it took 16.5 minutes and gave model_range_db = 46.5 dB and model_agreement_db =
 0.108 dB. The CI time that this adds, most of it in the reruns of the
 divider fault, is listed in signoff/pending.
+
+Commit a8187f3 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

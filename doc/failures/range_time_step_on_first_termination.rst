@@ -24,3 +24,7 @@ extraction. The range bench on the circuit of commit a8187f3 ran through
 the unit change and read 44 dB at tt (first level -32 dBm, last +12 dBm),
 with unit 0's peak gate oxide at 1.63 V. The bench's tolerances are
 unchanged. ss_cold and ff_hot were not run on the resistance extraction.
+
+Commit a8187f3 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

@@ -56,3 +56,7 @@ TAP1 from nominal (dB)         +0.003   +0.017   -0.007   within 0.1
 TAP2 from nominal (dB)         +0.016   -0.014   +0.040   within 0.1
 S11, worst of 0.4 to 2.5 GHz   -19.65   -19.75   -19.04   at most -10
 =============================  =======  =======  =======  ===============
+
+Commit a8187f3 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

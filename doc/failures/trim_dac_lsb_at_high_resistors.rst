@@ -62,3 +62,7 @@ At the four crossings of crossing_zero_error_mv the trimmed error is 0.51
 to 2.40 mV, against 1.64 to 3.03 mV in the crossings record of commit
 39adbc9. The supply current at 1.8 V and 27 C is 0.438 mA at every
 corner's models.
+
+Commit f72a742 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

@@ -22,3 +22,7 @@ of D2. The settle bench then gives 197, 212 and 147 ns at tt, ss_cold and
 ff_hot (same command, uncommitted tree on 59008e2). The range bench now
 holds a step after a unit change for 400 ns and reads its last 160 ns,
 and the row settle_ns (at most 240 ns) holds that at every corner.
+
+Commit 59008e2 was lost with its machine before it landed. The figures
+above are those written down when this note was, and its changes stand
+in commit a92ba38.

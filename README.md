@@ -26,11 +26,10 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 ## 1. Results
 
 Every figure in the table below comes from one run: `bash .ci/run` with
-an empty HOME on a clean clone of commit 687e7f1, which ran `signoff run`
+an empty HOME on a clean clone of commit b85be42, which ran `signoff run`
 on signoff/habrad.toml, signoff/core.toml and signoff/crossings.toml and
-took 101 minutes on 8 cores. For most of that time `make mismatch` and
-`make noise` ran beside it, for its first 70 minutes at an equal share of
-the cores and then at a lower priority. signoff/habrad.toml
+took 91 minutes on 8 cores, with `make mismatch`, `make noise` and
+`make crossings` running beside it at a lower priority. signoff/habrad.toml
 judges its rows at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, low), with seeds 1 to 10 for
 the mismatch rows, and ended in SIGNOFF PASS (26 of 26 rows, 2 of 2
@@ -49,34 +48,39 @@ Since the CI run of b8dde23 that the last table came from, the
 termination was redrawn for a resistance extraction
 (doc/failures/termination_as_first_drawn.rst), the coupled gates are
 contacted at both ends (coupled_gate_contacted_at_one_end.rst), the trim
-DAC's branch mirrors are 1:9 (trim_dac_lsb_at_high_resistors.rst), the
-amplifier's tail is doubled (zero_amp_recovery_from_top.rst), and the last
-two bits of each search are decided by a majority of nine strobes, so the
-calibration takes 92 clocks (decision_noise_single_strobe.rst and
+DAC's branch mirrors are 1:10 (trim_dac_lsb_at_high_resistors.rst and
+trim_dac_lsb_sampled_spread.rst), the amplifier's tail is doubled
+(zero_amp_recovery_from_top.rst), and the last two bits of each search
+are decided by a majority of nine strobes, so the calibration takes 92
+clocks (decision_noise_single_strobe.rst and
 decision_noise_on_resistance_extraction.rst). The first clean-clone CI run
-on the resistance extraction (f988d5a) missed flatness_db,
-decision_noise_mv and settle_ns and ran the range bench and the model
-check past their time-outs; doc/design_review.rst section 8 lists those
+on the resistance extraction (f988d5a, a commit lost with its machine
+before it landed) missed flatness_db, decision_noise_mv and settle_ns and
+ran the range bench and the model check past their time-outs. The
+clean-clone CI run of 2efb8df, with the circuits of b85be42, ended in
+SIGNOFF FAIL on signoff/habrad.toml only because the detect bench ran
+past 30 minutes at ss_cold with the three records beside it; its time-out
+is now 60 minutes. doc/design_review.rst sections 8 and 9 list those
 misses and their fixes.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| Input range at 1 GHz, calibrated | at least 28 | 40 | 40 (tt and ff_hot; 44 at ss_cold) | dB |
-| Zero-level error after trim, worst unit | at most 8 | 2.27 | 2.80 (ff_hot sample 10) | mV |
-| Zero-level error before trim, worst unit (stretch) | at most 8 | 70.6 | 81.9 (ss_cold sample 9) | mV |
-| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.102 | 0.114 (ss_cold, sigma of 10 samples) | ratio |
+| Input range at 1 GHz, calibrated | at least 28 | 40 | 40 (every corner) | dB |
+| Zero-level error after trim, worst unit | at most 8 | 2.96 | 2.96 (tt sample 10) | mV |
+| Zero-level error before trim, worst unit (stretch) | at most 8 | 70.7 | 82.0 (ss_cold sample 9) | mV |
+| Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.113 | 0.126 (ss_cold, sigma of 10 samples) | ratio |
 | Calibration time from RST_N release | at most 15 | 9.15 | 9.15 (tt) | us |
 | Amplifier loop phase margin, 5 pF | at least 55 | 86.8 | 73.4 (ff_hot) | deg |
 | S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.95 | -18.64 (ff_hot) | dB |
-| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.971 | 1.092 (ss_cold) | dB |
+| Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.971 | 1.091 (ss_cold) | dB |
 | Supply current, 1.8 V, 27 C | at most 0.7 | 0.455 | 0.456 (ss_cold models at 27 C, 1.8 V) | mA |
-| Slope about mid-range, worst unit | 0.9 to 1.1 | 0.972 | 0.971 (ff_hot) | dB/dB |
-| Model against a transient of the calibrated chain | at most 0.5 | 0.097 | 0.102 (ss_cold) | dB |
-| Model input range, 0.5 dB steps | at least 28 | 41.5 | 40.5 (ff_hot) | dB |
+| Slope about mid-range, worst unit | 0.9 to 1.1 | 0.996 | 0.971 (ss_cold) | dB/dB |
+| Model against a transient of the calibrated chain | at most 0.5 | 0.146 | 0.146 (tt) | dB |
+| Model input range, 0.5 dB steps | at least 28 | 41 | 41 (tt and ff_hot; 42 at ss_cold) | dB |
 | Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.41 | 1.47 (ss_cold) | dB |
-| Decision noise at the comparator, nine strobes | at most 1.0 | 0.879 | 0.886 (ss_cold) | mV |
+| Decision noise at the comparator, nine strobes | at most 1.0 | 0.878 | 0.885 (ss_cold) | mV |
 | Settling after a unit change from the top | at most 240 | 197 | 213 (ss_cold) | ns |
-| Trim DAC LSB at VOUT | at most 6 | 4.57 | 5.59 (ff, 105 C, 1.98 V, resistors high, sample 5) | mV |
+| Trim DAC LSB at VOUT | at most 6 | 4.13 | 5.04 (ff, 105 C, 1.98 V, resistors high, sample 5) | mV |
 | Trim DAC worst step between adjacent codes | at most 1.25 | 1.098 | 1.129 (ss_cold sample 2) | LSB |
 | Comparator input offset sigma | at most 0.7 | 0.468 | 0.468 (tt, sigma of 10 samples) | mV |
 | Comparator offset, mean and three sigma | -2.1 to 2.1 | -1.58 to 1.23 | same (tt, 10 samples) | mV |
@@ -91,11 +95,12 @@ crossing comes from signoff/crossings.toml. In the same run the drawn core
 on the core's resistance extraction the divider read 49.99 ohm at tt and
 every tap within 0.041 dB of its nominal ratio at tt, ss_cold and ff_hot.
 The planted divider slip and swapped trim DAC were caught. At the
-crossings of signoff/crossings.toml the trimmed error is 1.39 mV at worst
-and the loop phase margin 73.1 degrees at least. After a change onto
-unit 0 driven 0.38 V past its full scale, where the output sits at the
-rail, VOUT creeps for 284 ns at tt; the settle bench prints it and no row
-judges it (section 4).
+crossings of signoff/crossings.toml the trimmed error is 1.36 mV at worst
+and the loop phase margin 73.1 degrees at least. The calibrated range
+spans -28 to +12 dBm at tt and ff_hot and -32 to +8 dBm at ss_cold. After
+a change onto unit 0 driven 0.38 V past its full scale, where the output
+sits at the rail, VOUT creeps for 282 ns at tt; the settle bench prints
+it and no row judges it (section 4).
 
 The unit model (model/detector_unit.va) takes every parameter from block
 simulations of the extracted core and the schematic blocks at the corner:
@@ -107,12 +112,13 @@ simulations and the model's own search. The model check then runs the
 whole IP's own calibration and a transient of the calibrated chain (three
 copies of the analog top, each reading one unit over its own window in
 2 dB steps), and judges the model at the transistors' codes. In the CI run
-of 687e7f1 the search on the model ends on the transistors' code of unit 0
-at every corner (30, 30 and 29 at tt, ss_cold and ff_hot), and in 2 dB
-steps the check reads 40 dB at every corner against the model's 40, 44 and
-40 dB. The planted divider slip took model_range_db to 22.5, 27 and
-22.5 dB, and the planted swapped trim DAC took crossing_zero_error_mv to
-119 to 180 mV at its four crossings.
+of b85be42 the search on the model ends on the transistors' code of unit 0
+at every corner (29, 30 and 28 at tt, ss_cold and ff_hot). In 2 dB steps
+the check reads 40, 38 and 40 dB against the model's 40, 42 and 40 dB,
+where at ss_cold the transistors' range starts at the check's first
+level, -30 dBm. The planted divider slip took model_range_db to 21 to
+24 dB, and the planted swapped trim DAC took crossing_zero_error_mv to
+108 to 164 mV at its four crossings.
 
 The records made outside CI are listed in the table below. Each names the
 command and the commit that made it.
@@ -126,18 +132,17 @@ command and the commit that made it.
 | doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
-On the 40 samples of doc/mismatch.rst the worst unit's trimmed error is
-3.41, 3.36 and 3.03 mV at tt, ss_cold and ff_hot and 3.96 mV at the
-largest-LSB crossing, where the LSB reaches 5.96 mV on one sample against
-the 6.0 mV target; those transients are noiseless. doc/crossings.rst is
-of 687e7f1 as well, and the other records predate it. 39adbc9 and 92378c8
-hold the circuits of b8dde23, and
-8bd3f2a predates the generic poly feedback resistors of the amplifier.
-All of them predate the core's resistance extraction and the nine-strobe
-vote, so they stand for those commits only and are listed in
-signoff/pending (records_stale, noise_record).
-On the resistance extraction the range at 1 GHz is given by the CI run of
-687e7f1 in the table above, not by `make band`.
+doc/crossings.rst and doc/mismatch.rst were made on 687e7f1, a commit
+lost with its machine before it landed, which had the 1:9 branch mirrors.
+On those 40 samples the worst unit's trimmed error is 3.41, 3.36 and
+3.03 mV at tt, ss_cold and ff_hot and 3.96 mV at the largest-LSB crossing,
+where the LSB reaches 5.96 mV on one sample; those transients are
+noiseless. 39adbc9 and 92378c8 hold the circuits of b8dde23, and 8bd3f2a
+predates the generic poly feedback resistors of the amplifier. Every
+record therefore predates the circuits of b85be42 and stands for its own
+commit only, and signoff/pending lists them (records_stale,
+noise_record). On the resistance extraction the range at 1 GHz is given
+by the CI run of b85be42 in the table above, not by `make band`.
 
 ## 2. Use
 
@@ -156,7 +161,7 @@ The make targets are listed in the table below.
 | Target | Job |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds |
-| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (70 minutes of one core in the CI run of 687e7f1, beside other runs) |
+| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (62 minutes of one core in the CI run of b85be42, beside other runs) |
 | `make check` | Python packages, logic build, layout, tests, then `signoff run` on every configuration in signoff/, side by side (the CI job) |
 | `make crossings`, `make mismatch`, `make carrier`, `make band` | the records of section 1 |
 | `make noise` | the cal bench with seeded noise sources sized by the noise bench, 40 samples a corner, into doc/noise.rst (several hours of two cores; NOISE_JOBS sets the cores) |
@@ -187,20 +192,20 @@ items are the following.
 
 - signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
   core's resistance extraction (-18.95 dB at tt and -18.64 dB at ff_hot in
-  the CI run of 687e7f1), but signoff counts it as met on the schematic
+  the CI run of b85be42), but signoff counts it as met on the schematic
   only, since the bench's loads have no layout. DRC, LVS, extraction, the
   divider rows and the planted layout fault pass.
-- The untrimmed error (stretch, 8.3 to 81.9 mV) is out of reach by area,
+- The untrimmed error (stretch, 7.9 to 82.0 mV) is out of reach by area,
   as the datasheet's section 7.4 shows; the trim removes it.
 - The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 101 minutes against the 30 it aims at. The range bench on the
-  core's resistance extraction takes up to about 80 minutes a corner, and
-  the model check runs three calibrated chains a corner.
-- The records of section 1 other than those of 687e7f1 predate its
-  circuits, and the noise record of 40 samples a corner is not made yet.
+- CI took 91 minutes against the 30 it aims at. The range bench on the
+  core's resistance extraction took 62 to 71 minutes a corner in that run,
+  and the model check runs three calibrated chains a corner.
+- The records of section 1 predate the circuits of b85be42, and the noise
+  record of 40 samples a corner is not made yet.
 - The change onto a unit driven past its full scale creeps at the rail
-  for 284 ns at tt; the settle bench prints it and no row judges it.
+  for 282 ns at tt; the settle bench prints it and no row judges it.
 - The model check's whole sweep, the model view's per-corner cards and
   tests, and the return-loss variant habrad_vswr are not built yet. Nine
   votes would take the variant's calibration over its 15 us.
