@@ -240,14 +240,14 @@ drawn. The stretch rows are printed and gate nothing.
 The crossings that the ranges of process, supply, temperature and passives
 allow are run by ``make crossings`` outside CI, and the cases once mended
 there are kept as rows of signoff/crossings.toml, which CI runs. In the
-clean-clone CI run of 687e7f1 those rows give a trimmed error of 0.35 to
-1.39 mV without mismatch, a loop phase margin of 73.1 degrees at least, a
-loop gain of 44.0 dB at least, a trim DAC LSB of 5.41 mV (5.59 mV at worst
+clean-clone CI run of b85be42 those rows give a trimmed error of 0.55 to
+1.36 mV without mismatch, a loop phase margin of 73.1 degrees at least, a
+loop gain of 44.0 dB at least, a trim DAC LSB of 4.88 mV (5.04 mV at worst
 over 10 samples) at ff, 105 C, 1.98 V with resistors high, and a
-preamplifier gain of 12.9 at least. ``make crossings`` on the same commit
-wrote doc/crossings.rst with every bench at the five crossings. The
-figures of the crossings record made on commit 39adbc9, without mismatch
-and before the core's resistance extraction, are given in the table below.
+preamplifier gain of 12.9 at least. ``make crossings`` on commit 2efb8df,
+whose circuits are those of b85be42, wrote doc/crossings.rst with every
+bench at the five crossings, on the core's resistance extraction and
+without mismatch. Its figures are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -260,34 +260,34 @@ and before the core's resistance extraction, are given in the table below.
      - Slope (dB/dB)
      - Preamp gain
    * - ss, -40 C, 1.62 V, passives high
-     - 2.89
-     - 108.4
-     - -17.6
-     - 0.963
+     - 1.16
+     - 106.6
+     - -18.7
+     - 0.971
      - 18.7
    * - ss, -40 C, 1.62 V, passives low
-     - 1.82
-     - 85.4
+     - 1.36
+     - 81.4
      - -16.7
-     - 0.970
+     - 0.972
      - 13.7
    * - ff, 105 C, 1.62 V, passives low
-     - 1.87
-     - 77.9
-     - -18.6
-     - 0.968
+     - 1.19
+     - 73.1
+     - -18.7
+     - 0.975
      - 12.9
    * - ff, 105 C, 1.98 V, passives high
-     - 3.03
-     - 98.7
-     - -15.7
-     - 1.004
+     - 0.75
+     - 93.6
+     - -17.4
+     - 0.981
      - 19.2
    * - ff, -40 C, 1.98 V, passives low
-     - 1.64
-     - 82.5
+     - 0.55
+     - 77.8
      - -16.7
-     - 0.998
+     - 0.988
      - 16.0
 
 On 40 samples of a second mismatch draw (``make mismatch``, commit
