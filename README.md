@@ -129,7 +129,7 @@ command and the commit that made it.
 | doc/mismatch.rst | `make mismatch` | 687e7f1 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
-| doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
+| doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f (lost before it landed) | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
 doc/crossings.rst was made on 2efb8df, whose circuits are those of
