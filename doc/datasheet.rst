@@ -291,13 +291,14 @@ without mismatch. Its figures are given in the table below.
      - 16.0
 
 On 40 samples of a second mismatch draw (``make mismatch``, commit
-687e7f1) the worst trimmed error is 3.41 mV at tt, 3.36 mV at ss_cold,
-3.03 mV at ff_hot and 3.96 mV at ff, 105 C, 1.98 V with resistors high, so
-no unit of the 120 a corner exceeds 8 mV, and trim_sigma_ratio is 0.151
-to 0.174. The worst trim DAC step between adjacent codes is 1.136 LSB, the
-LSB reaches 5.96 mV on one sample at that crossing against the 6.0 mV
-target, and the comparator's offset sigma over the same samples is 0.438
-to 0.467 mV. These transients are noiseless; the record of ``make noise``
+438ace9, whose circuits are those of b85be42) the worst trimmed error is
+3.00 mV at tt, 3.09 mV at ss_cold, 2.84 mV at ff_hot and 3.76 mV at ff,
+105 C, 1.98 V with resistors high, so no unit of the 120 a corner exceeds
+8 mV, and trim_sigma_ratio is 0.166 to 0.192. The worst trim DAC step
+between adjacent codes is 1.136 LSB, the LSB spans 4.00 to 5.38 mV over
+the 40 samples at that crossing against the 6.0 mV target, and the
+comparator's offset sigma over the same samples is 0.438 to 0.467 mV.
+These transients are noiseless; the record of ``make noise``
 on 40 samples a corner is not made yet.
 
 6. Typical performance characteristics
@@ -451,7 +452,7 @@ resistance extraction.
 
 The trimmed zero-level error of the worst unit over 40 samples of a second
 mismatch draw at tt, ss_cold and ff_hot is shown below. It comes from the
-runs of ``make mismatch`` (section 9) at commit 687e7f1.
+runs of ``make mismatch`` (section 9) at commit 438ace9.
 
 .. image:: mismatch.png
    :alt: Zero-level error histogram
@@ -598,8 +599,8 @@ the search ends, as section 7.6 gives.
 
 The untrimmed zero-level error is reported against the 8 mV of the trimmed
 limit as a stretch row, and it is out of reach by design area. Over the 40
-samples of ``make mismatch`` at commit 687e7f1 the sigma of unit 0's
-untrimmed error at VOUT is 21.8 mV at tt, 25.4 mV at ss_cold and 19.2 mV
+samples of ``make mismatch`` at commit 438ace9 the sigma of unit 0's
+untrimmed error at VOUT is 21.8 mV at tt, 25.3 mV at ss_cold and 19.2 mV
 at ff_hot.
 A volt at the excited gate moves VOUT by 28.0, 34.3 and 22.9 V/V (gain times
 load times gm, from the model bench's cards of the CI run of b8dde23), so

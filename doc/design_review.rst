@@ -329,11 +329,11 @@ by at most one step, and the centre cell then adds about half an LSB. The
 residual therefore lies between the centre step less the worst step, and
 the centre step, each in LSB, widened on both sides by the comparator's
 threshold and by the decision noise. The terms below are the worst of
-``make mismatch`` on commit 687e7f1 (40 samples of draw 2 at tt, ss_cold
-and ff_hot, and at ff, 105 C, 1.98 V with resistors high, the crossing
-with the largest LSB), which runs the trim_dac, comparator and cal benches
-on the same samples, and of the noise bench of the clean-clone CI run of
-the same commit.
+``make mismatch`` on commit 438ace9, whose circuits are those of b85be42
+(40 samples of draw 2 at tt, ss_cold and ff_hot, and at ff, 105 C, 1.98 V
+with resistors high, the crossing with the largest LSB), which runs the
+trim_dac, comparator and cal benches on the same samples, and of the
+noise bench of the clean-clone CI run of b85be42.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,7 @@ the same commit.
      - Value
      - Run
    * - LSB at VOUT
-     - 3.38 to 5.96 mV
+     - 3.05 to 5.38 mV
      - trim_dac bench, make mismatch (largest at the crossing)
    * - Worst step between adjacent codes
      - 1.136 LSB
@@ -356,22 +356,23 @@ the same commit.
      - comparator bench, make mismatch
    * - Decision noise, three sigma of a voted decision
      - 2.66 mV
-     - noise bench (0.886 mV rms at ss_cold)
-   * - Low side at 5.96 mV, (1.136 - 0.480) LSB + 1.54 mV
-     - 5.5 mV; 7.0 mV with the noise added in power
+     - noise bench (0.885 mV rms at ss_cold)
+   * - Low side at 5.38 mV, (1.136 - 0.480) LSB + 1.54 mV
+     - 5.1 mV; 6.6 mV with the noise added in power
      - at the largest LSB
-   * - High side at 5.96 mV, 0.515 LSB + 1.54 mV
-     - 4.6 mV; 6.1 mV with the noise added in power
+   * - High side at 5.38 mV, 0.515 LSB + 1.54 mV
+     - 4.3 mV; 5.8 mV with the noise added in power
      - at the largest LSB
 
-The trimmed error of the worst unit of each sample is 0.34 to 3.41 mV
-over the 120 samples of the three corners and 0.48 to 3.96 mV over the 40
-of the crossing, inside the 8 mV limit. The transients are noiseless, so these figures leave the
-decision noise out; ``make noise`` adds it and its record of 40 samples a
-corner is not made yet (signoff/pending, noise_record). The LSB at the
-crossing reaches 5.96 mV on one sample of the 40 against the 6.0 mV
-target, where the 10 samples of CI reach 5.59 mV: the 1:9 branch mirrors
-leave 0.7 % of margin there, which a larger ratio would widen.
+The trimmed error of the worst unit of each sample is 0.27 to 3.09 mV
+over the 120 samples of the three corners, and the worst unit over the
+40 of the crossing reads 3.76 mV, inside the 8 mV limit. The transients
+are noiseless, so these figures leave the decision noise out; ``make
+noise`` adds it and its record of 40 samples a corner is not made yet
+(signoff/pending, noise_record).
+The LSB at the crossing reaches 5.38 mV on one sample of the 40 against
+the 6.0 mV target, with the 1:10 branch mirrors, and the low side with
+the noise added in power is 6.6 mV against the 8 mV limit.
 
 The earlier threshold shift of about +1 mV at ff_hot was the time step of
 the whole-IP benches, which left the latch about four points across its
@@ -442,9 +443,10 @@ still open and stands in signoff/pending.
      - Trim DAC branch mirrors at 1:10 instead of 1:6. At 1:9 a fresh
        draw of 40 samples there reached 6.13 mV. The largest LSB is now
        4.88 mV at that crossing, 4.27 to 5.04 mV over the 10 samples of
-       CI and 4.27 to 5.54 mV over 40 samples of the trim DAC bench
-       there, and the trim sigma ratio is 0.103 to 0.126 over the 10
-       samples of CI
+       CI, 4.27 to 5.54 mV over 40 samples of the trim DAC bench
+       there and 4.00 to 5.38 mV over the 40 of ``make mismatch`` on
+       438ace9, and the trim sigma ratio is 0.103 to 0.126 over the 10
+       samples of CI and 0.166 to 0.192 over the 40 of that record
        (doc/failures/trim_dac_lsb_at_high_resistors.rst and
        trim_dac_lsb_sampled_spread.rst).
      - trim_lsb_mv; crossing_trim_lsb_mv and crossing_trim_lsb_sampled_mv

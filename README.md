@@ -126,7 +126,7 @@ command and the commit that made it.
 | Record | Target | Commit | What it holds |
 |---|---|---|---|
 | doc/crossings.rst | `make crossings` | 2efb8df | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
-| doc/mismatch.rst | `make mismatch` | 687e7f1 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
+| doc/mismatch.rst | `make mismatch` | 438ace9 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
 | doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f (lost before it landed) | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
@@ -135,15 +135,16 @@ command and the commit that made it.
 doc/crossings.rst was made on 2efb8df, whose circuits are those of
 b85be42. At its five crossings the trimmed error is 0.55 to 1.36 mV and
 the detect bench's slope 0.971 to 0.988. doc/mismatch.rst was made on
-687e7f1, a commit lost with its machine before it landed, which had the
-1:9 branch mirrors. On its 40 samples the worst unit's trimmed error is
-3.41, 3.36 and 3.03 mV at tt, ss_cold and ff_hot and 3.96 mV at the
-largest-LSB crossing, where the LSB reaches 5.96 mV on one sample; those
-transients are noiseless. 39adbc9 and 92378c8 hold the circuits of
+438ace9, whose circuits are those of b85be42, with the machine to
+itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
+and 2.84 mV at tt, ss_cold and ff_hot and 3.76 mV at the largest-LSB
+crossing, where the LSB spans 4.00 to 5.38 mV against the 6.0 mV target;
+the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless.
+39adbc9 and 92378c8 hold the circuits of
 b8dde23, and 8bd3f2a predates the generic poly feedback resistors of the
-amplifier. Every record but the crossings therefore predates the circuits
-of b85be42 and stands for its own commit only, and signoff/pending lists
-them (records_stale, noise_record). On the resistance extraction the range at 1 GHz is given
+amplifier. The carrier, band and model records therefore predate the
+circuits of b85be42 and stand for their own commits only, and
+signoff/pending lists them (records_stale). On the resistance extraction the range at 1 GHz is given
 by the CI run of b85be42 in the table above, not by `make band`.
 
 ## 2. Use
