@@ -15,8 +15,8 @@ Habrad calibration: untrimmed and trimmed zero-level error
 VMHZ mhz 0 1000
 VCAR carrier 0 sin(0 1 1g)
 VDBM dbm 0 -200
-VSL0 sel0_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.7u {vdd} 2.701u 0 12.8u 0 12.801u {vdd} 13.3u {vdd} 13.301u 0)
-VSL1 sel1_src 0 pwl(0 0 2.7u 0 2.701u {vdd} 3.0u {vdd} 3.001u 0 13.3u 0 13.301u {vdd})
+VSL0 sel0_src 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.7u {vdd} 2.701u 0 15.2u 0 15.201u {vdd} 15.7u {vdd} 15.701u 0)
+VSL1 sel1_src 0 pwl(0 0 2.7u 0 2.701u {vdd} 3.0u {vdd} 3.001u 0 15.7u 0 15.701u {vdd})
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 * ----------------------------------------------------------------------------
@@ -28,7 +28,7 @@ VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 * afresh every noise_step_ns from the run's seed. They stop 250 ns after
 * READY so that the trimmed reads show the calibration, not the noise.
 .param detector_noise_na=0 amplifier_noise_na=0 noise_step_ns=1000
-VNON noise_on 0 pwl(0 1 12.4u 1 12.401u 0)
+VNON noise_on 0 pwl(0 1 14.8u 1 14.801u 0)
 VNN0 noise_n0 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
 VNP0 noise_p0 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
 VNN1 noise_n1 0 dc 0 trrandom(2 {noise_step_ns*1e-9} 0 1 0)
@@ -47,7 +47,7 @@ BNA  0 xdut.xamp.inv I = {amplifier_noise_na*1e-9} * v(noise_a) * v(noise_on)
 .control
 save v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
 + v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
-tran 1n 13.8u 0 2n
+tran 1n 16.2u 0 2n
 write cal.raw v(vdd) v(vout) v(vzero) v(ready) v(rst_n) v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
 + v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5) v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
 let error = v(vout) - v(vzero)
@@ -65,9 +65,9 @@ let cal_time_us = (done - release) * 1e6
 echo "cal_time_us = $&cal_time_us"
 
 * Trimmed, after READY
-meas tran trimmed0 avg error from=12.70u to=12.80u
-meas tran trimmed1 avg error from=13.20u to=13.30u
-meas tran trimmed2 avg error from=13.70u to=13.80u
+meas tran trimmed0 avg error from=15.10u to=15.20u
+meas tran trimmed1 avg error from=15.60u to=15.70u
+meas tran trimmed2 avg error from=16.10u to=16.20u
 
 * Final codes
 let code0 = 0

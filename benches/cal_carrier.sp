@@ -18,26 +18,26 @@ Habrad calibration with a carrier present at reset release
 * is removed.
 VMHZ mhz 0 1000
 VCAR carrier 0 sin(0 1 1g)
-VDBM dbm 0 pwl(0 {carrier_dbm} 14.0u {carrier_dbm} 14.001u -200)
-VSL0 sel0_src 0 pwl(0 0 12.8u 0 12.801u {vdd} 13.3u {vdd} 13.301u 0
-+                   14.8u 0 14.801u {vdd})
-VSL1 sel1_src 0 pwl(0 0 13.3u 0 13.301u {vdd} 14.3u {vdd} 14.301u 0)
+VDBM dbm 0 pwl(0 {carrier_dbm} 16.4u {carrier_dbm} 16.401u -200)
+VSL0 sel0_src 0 pwl(0 0 15.2u 0 15.201u {vdd} 15.7u {vdd} 15.701u 0
++                   17.2u 0 17.201u {vdd})
+VSL1 sel1_src 0 pwl(0 0 15.7u 0 15.701u {vdd} 16.7u {vdd} 16.701u 0)
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
 save v(vdd) v(vout) v(vzero) v(ready) v(rst_n)
-tran 1n 15.3u 0 1n
+tran 1n 17.7u 0 1n
 let error = v(vout) - v(vzero)
 
 * Trimmed, carrier on
-meas tran on0 avg error from=12.70u to=12.80u
-meas tran on1 avg error from=13.20u to=13.30u
-meas tran on2 avg error from=13.70u to=13.80u
+meas tran on0 avg error from=15.10u to=15.20u
+meas tran on1 avg error from=15.60u to=15.70u
+meas tran on2 avg error from=16.10u to=16.20u
 
 * Carrier removed
-meas tran off2 avg error from=14.20u to=14.30u
-meas tran off0 avg error from=14.70u to=14.80u
-meas tran off1 avg error from=15.20u to=15.30u
+meas tran off2 avg error from=16.60u to=16.70u
+meas tran off0 avg error from=17.10u to=17.20u
+meas tran off1 avg error from=17.60u to=17.70u
 
 let residual_mv = 1e3 * max(abs(on0), max(abs(on1), abs(on2)))
 let shift_mv = 1e3 * max(abs(off0), max(abs(off1), abs(off2)))

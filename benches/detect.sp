@@ -17,16 +17,16 @@ Habrad main function: calibrated slope of each unit at 1 GHz
 * +2 dBm.
 VMHZ mhz 0 1000
 VCAR carrier 0 sin(0 1 1g)
-VDBM dbm 0 pwl(0 -200 12.3u -200 12.301u -18 12.6u -18 12.601u -10
-+              12.9u -10 12.901u -10 13.2u -10 13.201u -2
-+              13.5u -2 13.501u -2 13.8u -2 13.801u 6 14.1u 6)
-VSL0 sel0_src 0 pwl(0 0 12.9u 0 12.901u {vdd} 13.5u {vdd} 13.501u 0)
-VSL1 sel1_src 0 pwl(0 0 13.5u 0 13.501u {vdd})
+VDBM dbm 0 pwl(0 -200 14.7u -200 14.701u -18 15.0u -18 15.001u -10
++              15.3u -10 15.301u -10 15.6u -10 15.601u -2
++              15.9u -2 15.901u -2 16.2u -2 16.201u 6 16.5u 6)
+VSL0 sel0_src 0 pwl(0 0 15.3u 0 15.301u {vdd} 15.9u {vdd} 15.901u 0)
+VSL1 sel1_src 0 pwl(0 0 15.9u 0 15.901u {vdd})
 VRST rst_src  0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
 save v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero) v(ready)
-tran 1n 14.1u 0 1n
+tran 1n 16.5u 0 1n
 meas tran ready_at when v(ready)=0.9 rise=1
 write detect.raw v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero)
 .endc

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from habrad import noise, raw  # noqa: E402
 
-# A decision sees noise from faster than a unit's search (1.4 us) up to the
+# A decision sees noise from faster than a unit's search (3.8 us) up to the
 # preamplifier's own roll-off. Slower noise moves every trial of a search
 # alike and is printed apart.
 BAND_LOW   = 100e3      # Hz
@@ -25,11 +25,12 @@ CLOCK      = 100e-9     # s, one strobe a clock
 SOURCE_STEP = 2e-9      # s, hold time of each transient noise sample
 
 
-def votes_of(rtl):
-    """Strobes of a voted bit, from the calibration logic."""
-    found = re.findall(r"localparam\s+int\s+VOTES\s*=\s*(\d+)\s*;", rtl.read_text())
+def votes_of(rtl, name="VOTES"):
+    """Strobes of a bit, from the calibration logic: VOTES for each of the
+    last two bits, EARLY_VOTES for each of the first four."""
+    found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", rtl.read_text())
     if len(found) != 1:
-        raise noise.NoiseError(f"{rtl} holds no single VOTES parameter")
+        raise noise.NoiseError(f"{rtl} holds no single {name} parameter")
     return int(found[0])
 
 
@@ -80,6 +81,7 @@ def share(path, block):
 
 def figures(folder, rtl):
     votes = votes_of(rtl)
+    early_votes = votes_of(rtl, "EARLY_VOTES")
 
     # Preamplifier output referred to the comparator input by its gain
     frequency, detector, plot = transfer(folder / "noise_detector.raw")
@@ -121,6 +123,10 @@ def figures(folder, rtl):
         "decision_noise_mv": noise.decision_noise(preamp_frequency, referred,
                                                   BAND_LOW, BAND_HIGH, votes,
                                                   CLOCK) * 1e3,
+        "early_votes": early_votes,
+        "early_decision_noise_mv": noise.decision_noise(preamp_frequency, referred,
+                                                        BAND_LOW, BAND_HIGH,
+                                                        early_votes, CLOCK) * 1e3,
         "detector_source_na": detector_sigma * 1e9,
         "amplifier_source_na": amplifier_sigma * 1e9,
         "source_step_ns": SOURCE_STEP * 1e9,

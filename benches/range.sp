@@ -22,28 +22,28 @@ Habrad input range after calibration
 * keeps the unit.
 VMHZ mhz 0 {1000*ghz}
 VCAR carrier 0 sin(0 1 {1e9*ghz})
-VDBM dbm 0 pwl(0.000u -200 12.300u -200 12.301u -40 12.550u -40 12.551u -38
-+ 12.700u -38 12.701u -36 12.850u -36 12.851u -34 13.000u -34 13.001u -32
-+ 13.150u -32 13.151u -30 13.300u -30 13.301u -28 13.450u -28 13.451u -26
-+ 13.600u -26 13.601u -24 13.750u -24 13.751u -22 13.900u -22 13.901u -20
-+ 14.050u -20 14.051u -18 14.200u -18 14.201u -16 14.350u -16 14.351u -14
-+ 14.500u -14 14.501u -12 15.050u -12 15.051u -10 15.600u -10 15.601u -8
-+ 16.150u -8 16.151u -6 16.700u -6 16.701u -4 17.650u -4 17.651u -2
-+ 18.200u -2 18.201u 0 18.750u 0 18.751u 2 19.300u 2 19.301u 4 19.850u 4
-+ 19.851u 6 20.000u 6 20.001u 8 20.150u 8 20.151u 10 20.300u 10 20.301u 12
-+ 20.450u 12)
-VSL0 sel0_src 0 pwl(0.000u 0 14.650u 0 14.651u {vdd} 15.200u {vdd} 15.201u 0
-+ 15.750u 0 15.751u {vdd} 16.300u {vdd} 16.301u 0 16.850u 0 16.851u {vdd}
-+ 17.250u {vdd} 17.251u 0 17.800u 0 17.801u {vdd} 18.350u {vdd} 18.351u 0
-+ 18.900u 0 18.901u {vdd} 19.450u {vdd} 19.451u 0 20.450u 0)
-VSL1 sel1_src 0 pwl(0.000u 0 17.250u 0 17.251u {vdd} 17.800u {vdd} 17.801u 0
-+ 18.350u 0 18.351u {vdd} 18.900u {vdd} 18.901u 0 19.450u 0 19.451u {vdd}
-+ 20.450u {vdd})
+VDBM dbm 0 pwl(0.000u -200 14.700u -200 14.701u -40 14.950u -40 14.951u -38
++ 15.100u -38 15.101u -36 15.250u -36 15.251u -34 15.400u -34 15.401u -32
++ 15.550u -32 15.551u -30 15.700u -30 15.701u -28 15.850u -28 15.851u -26
++ 16.000u -26 16.001u -24 16.150u -24 16.151u -22 16.300u -22 16.301u -20
++ 16.450u -20 16.451u -18 16.600u -18 16.601u -16 16.750u -16 16.751u -14
++ 16.900u -14 16.901u -12 17.450u -12 17.451u -10 18.000u -10 18.001u -8
++ 18.550u -8 18.551u -6 19.100u -6 19.101u -4 20.050u -4 20.051u -2
++ 20.600u -2 20.601u 0 21.150u 0 21.151u 2 21.700u 2 21.701u 4 22.250u 4
++ 22.251u 6 22.400u 6 22.401u 8 22.550u 8 22.551u 10 22.700u 10 22.701u 12
++ 22.850u 12)
+VSL0 sel0_src 0 pwl(0.000u 0 17.050u 0 17.051u {vdd} 17.600u {vdd} 17.601u 0
++ 18.150u 0 18.151u {vdd} 18.700u {vdd} 18.701u 0 19.250u 0 19.251u {vdd}
++ 19.650u {vdd} 19.651u 0 20.200u 0 20.201u {vdd} 20.750u {vdd} 20.751u 0
++ 21.300u 0 21.301u {vdd} 21.850u {vdd} 21.851u 0 22.850u 0)
+VSL1 sel1_src 0 pwl(0.000u 0 19.650u 0 19.651u {vdd} 20.200u {vdd} 20.201u 0
++ 20.750u 0 20.751u {vdd} 21.300u {vdd} 21.301u 0 21.850u 0 21.851u {vdd}
++ 22.850u {vdd})
 VRST rst_src 0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
 save v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero) v(ready) v(xdut.xcore.xd0_g1) v(xdut.outn0)
-tran 1n 20.450u 0 1n
+tran 1n 22.850u 0 1n
 meas tran ready_at when v(ready)=0.9 rise=1
 
 * Unit 0 gate oxide
@@ -51,8 +51,8 @@ meas tran ready_at when v(ready)=0.9 rise=1
 * source is at VSS, so its gate voltage is VGS. VGD is taken against
 * its drain, OUTN0.
 let gate_drain = v(xdut.xcore.xd0_g1) - v(xdut.outn0)
-meas tran oxide_vgs max v(xdut.xcore.xd0_g1) from=12.3u to=20.450u
-meas tran oxide_vgd max gate_drain from=12.3u to=20.450u
+meas tran oxide_vgs max v(xdut.xcore.xd0_g1) from=14.7u to=22.850u
+meas tran oxide_vgd max gate_drain from=14.7u to=22.850u
 let oxide_peak_v = max(oxide_vgs, oxide_vgd)
 echo "oxide_peak_v = $&oxide_peak_v"
 

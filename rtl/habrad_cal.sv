@@ -19,9 +19,14 @@ module habrad_cal (
 );
 
     // The last two bits are each decided by a majority of VOTES strobes, to
-    // narrow the decision noise where the search ends. VOTES must be odd.
-    localparam int         VOTES      = 9;
-    localparam int         VOTED_BITS = 2;
+    // narrow the decision noise where the search ends, and the first four
+    // by a majority of EARLY_VOTES. A single strobe carries 1.9 to 2.0 mV of
+    // noise, and on the noise record one wrong decision on bit 3, 5.6 mV
+    // from the threshold, left a unit two codes off at 7.63 mV. Both must
+    // be odd. The search takes 2 + 3 * 38 = 116 clocks.
+    localparam int         VOTES       = 9;
+    localparam int         EARLY_VOTES = 3;
+    localparam int         VOTED_BITS  = 2;
     localparam logic [5:0] MID_CODE   = 6'b100000;
 
     // ------------------------------------------------------------------------
@@ -68,7 +73,7 @@ module habrad_cal (
     assign selected  = 3'b001 << unit;
     assign trial_bit = 6'b000001 << bit_index;
     assign next_bit  = trial_bit >> 1;
-    assign strobes   = (bit_index < 3'(VOTED_BITS)) ? 4'(VOTES) : 4'd1;
+    assign strobes   = (bit_index < 3'(VOTED_BITS)) ? 4'(VOTES) : 4'(EARLY_VOTES);
     assign highs     = tally + 4'(decision);
     assign above     = {highs, 1'b0} > {1'b0, strobes};
     assign deciding  = !settling && phase == strobes;

@@ -104,5 +104,18 @@ def test_votes_read_from_the_logic(tmp_path):
         noise_post.votes_of(rtl)
 
 
+def test_early_votes_read_by_name(tmp_path):
+    rtl = tmp_path / "logic.sv"
+    rtl.write_text("    localparam int         VOTES       = 9;\n"
+                   "    localparam int         EARLY_VOTES = 3;\n")
+    assert noise_post.votes_of(rtl) == 9
+    assert noise_post.votes_of(rtl, "EARLY_VOTES") == 3
+    rtl.write_text("    localparam int         VOTES       = 9;\n")
+    with pytest.raises(noise.NoiseError):
+        noise_post.votes_of(rtl, "EARLY_VOTES")
+
+
 def test_votes_of_the_project_logic():
-    assert noise_post.votes_of(ROOT / "rtl" / "habrad_cal.sv") % 2 == 1
+    rtl = ROOT / "rtl" / "habrad_cal.sv"
+    assert noise_post.votes_of(rtl) % 2 == 1
+    assert noise_post.votes_of(rtl, "EARLY_VOTES") % 2 == 1

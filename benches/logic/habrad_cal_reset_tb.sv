@@ -86,10 +86,11 @@ module habrad_cal_reset_tb;
             #1 check("reset, clock running");
         end
 
-        // Release, then every half clock through calibration and beyond
+        // Release, then every half clock through calibration (116 clocks)
+        // and beyond, up to the 150 clocks of its 15 us
         @(posedge clk);
         #30 rst_n = 1'b1;
-        repeat (200) begin
+        repeat (300) begin
             #(PERIOD / 2) check("after release");
             sel = 2'($unsigned($random(seed)) % 4);
             #1 check("after release, sel moved");

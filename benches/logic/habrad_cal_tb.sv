@@ -12,11 +12,13 @@ module habrad_cal_tb;
     localparam real THRESHOLD     = 0.9;      // mV, comparator offset
     localparam real ALLOWANCE     = 0.05;     // mV, settling left at strobe
     localparam real STEP          = 0.5;      // ns, model time step
-    localparam int  VOTES         = 9;        // strobes a voted bit
+    localparam int  VOTES         = 9;        // strobes of each of the last bits
+    localparam int  EARLY_VOTES   = 3;        // strobes of each of the first bits
     localparam int  VOTED_BITS    = 2;
-    localparam int  UNIT_CLOCKS   = 2 + 2 * (6 - VOTED_BITS) + VOTED_BITS * (1 + VOTES);
+    localparam int  UNIT_CLOCKS   = 2 + (6 - VOTED_BITS) * (1 + EARLY_VOTES)
+                                    + VOTED_BITS * (1 + VOTES);
     localparam int  READY_CLOCKS  = 2 + 3 * UNIT_CLOCKS;
-    localparam int  UNIT_STROBES  = 6 - VOTED_BITS + VOTED_BITS * VOTES;
+    localparam int  UNIT_STROBES  = (6 - VOTED_BITS) * EARLY_VOTES + VOTED_BITS * VOTES;
     localparam int  SEED          = 20240;
     localparam int  RANDOM_COUNT  = 38;
 
@@ -136,7 +138,7 @@ module habrad_cal_tb;
     endfunction
 
     function automatic int strobes_of(input int bit_index);
-        return bit_index < VOTED_BITS ? VOTES : 1;
+        return bit_index < VOTED_BITS ? VOTES : EARLY_VOTES;
     endfunction
 
     // Bit of a step, 5 down to 0, or -1 in the settling steps
@@ -246,7 +248,7 @@ module habrad_cal_tb;
     // ------------------------------------------------------------------------
 
     // The comparator latches on the rising strobe and resolves 2 ns later.
-    // In a voted bit the largest minority of its strobes is flipped, the
+    // In every bit the largest minority of its strobes is flipped, the
     // first ones in one run and the last ones in the next, so that only a
     // majority of all the votes gives the right bit.
     logic flip_first = 1'b1;
@@ -254,10 +256,12 @@ module habrad_cal_tb;
     always @(posedge strobe) begin
         logic above;
         int   vote;
+        int   count;
         above = vout > THRESHOLD;
         vote  = vote_of(step_after(edge_count));
-        if (checking && bit_of(step_after(edge_count)) < VOTED_BITS && vote >= 0) begin
-            if (flip_first ? vote < VOTES / 2 : vote >= VOTES - VOTES / 2)
+        count = strobes_of(bit_of(step_after(edge_count)));
+        if (checking && vote >= 0 && count > 1) begin
+            if (flip_first ? vote < count / 2 : vote >= count - count / 2)
                 above = !above;
         end
         #2 decision = above;
