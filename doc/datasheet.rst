@@ -240,7 +240,7 @@ drawn. The stretch rows are printed and gate nothing.
 The crossings that the ranges of process, supply, temperature and passives
 allow are run by ``make crossings`` outside CI, and the cases once mended
 there are kept as rows of signoff/crossings.toml, which CI runs. In the
-clean-clone CI run of b85be42 those rows give a trimmed error of 0.55 to
+clean-clone CI run of 6ed218a those rows give a trimmed error of 0.55 to
 1.36 mV without mismatch, a loop phase margin of 73.1 degrees at least, a
 loop gain of 44.0 dB at least, a trim DAC LSB of 4.88 mV (5.04 mV at worst
 over 10 samples) at ff, 105 C, 1.98 V with resistors high, and a
@@ -291,15 +291,17 @@ without mismatch. Its figures are given in the table below.
      - 16.0
 
 On 40 samples of a second mismatch draw (``make mismatch``, commit
-438ace9, whose circuits are those of b85be42) the worst trimmed error is
+438ace9, whose circuits are those of b85be42, with the first four bits of
+each search on one strobe) the worst trimmed error is
 3.00 mV at tt, 3.09 mV at ss_cold, 2.84 mV at ff_hot and 3.76 mV at ff,
 105 C, 1.98 V with resistors high, so no unit of the 120 a corner exceeds
 8 mV, and trim_sigma_ratio is 0.166 to 0.192. The worst trim DAC step
 between adjacent codes is 1.136 LSB, the LSB spans 4.00 to 5.38 mV over
 the 40 samples at that crossing against the 6.0 mV target, and the
 comparator's offset sigma over the same samples is 0.438 to 0.467 mV.
-These transients are noiseless; the record of ``make noise``
-on 40 samples a corner is not made yet.
+These transients are noiseless. With seeded noise sources (section 7.6)
+the same 40 samples read 5.16 mV at worst at tt on the present logic; the
+record of ``make noise`` at every corner is not made yet.
 
 6. Typical performance characteristics
 ======================================
@@ -443,8 +445,8 @@ b85be42 by the s11 post script, whose worst case equals the row's figure.
 A calibration of the whole IP at tt with the input idle is shown below:
 VOUT-VZERO, the trim code of each unit and the RST_N and READY pins. The
 three units are read in reset at 2.3 to 3.0 us, searched one after another
-from the release at 3.0 us, and READY rises at 12.15 us. The run is the
-cal bench at tt of the clean-clone CI run of b85be42, on the core's
+from the release at 3.0 us, and READY rises at 14.55 us. The run is the
+cal bench at tt of the clean-clone CI run of 6ed218a, on the core's
 resistance extraction.
 
 .. image:: calibration.png
@@ -569,30 +571,32 @@ The calibration runs by itself after every reset release. Its steps at
      - 0 to 0.15 us
      - Two CLK edges release the sequencer
    * - Unit 0
-     - 0.15 to 3.15 us
+     - 0.15 to 3.95 us
      - Two clocks of settling, then six bits from the MSB. Each trial is
        set on a rising edge and strobed from the falling edge 1.5 clocks
-       later. The upper four bits are decided on the next rising edge.
-       The last two are strobed once a clock for nine clocks and decided
-       by the majority. The centre bit rises after the last decision.
+       later, once a clock. The upper four bits are strobed three times
+       and the last two nine times, and each is decided by the majority
+       of its strobes. The centre bit rises after the last decision.
    * - Unit 1
-     - 3.15 to 6.15 us
+     - 3.95 to 7.75 us
      - As unit 0
    * - Unit 2
-     - 6.15 to 9.15 us
+     - 7.75 to 11.55 us
      - As unit 0
    * - Release
-     - 9.15 us
+     - 11.55 us
      - READY rises, the strobe stays low, the mux follows SEL
 
-The calibration takes 92 clocks. The cal_time_us row measures 9.15 us from
-the RST_N edge to READY at tt, ss_cold and ff_hot (cal bench, clean-clone
-CI run of b85be42). A unit's trim code ends at the highest code whose
+The calibration takes 116 clocks. The cal_time_us row measures 11.55 us
+from the RST_N edge to READY at tt, ss_cold and ff_hot (cal bench,
+clean-clone CI run of 6ed218a). A unit's trim code ends at the highest code whose
 trial left VOUT below the comparator threshold, and the centre bit then
 moves the residual to within LSB/2 of it.
 
-The majority of the last two bits narrows the noise of the decisions where
-the search ends, as section 7.6 gives.
+The majorities narrow the noise of every decision, as section 7.6 gives.
+A wrong decision on any bit leaves the unit about as far from the
+threshold as its trial was, so the first four bits are voted too
+(doc/failures/decision_noise_on_early_bits.rst).
 
 7.4 Zero level before trim
 --------------------------
@@ -683,6 +687,10 @@ given in the table below.
      - 2.03
      - 1.95
      - 2.06
+   * - Comparator input, majority of three strobes
+     - 1.41
+     - 1.40
+     - 1.41
    * - Comparator input, majority of nine strobes
      - 0.878
      - 0.885
@@ -699,10 +707,15 @@ strobes 100 ns apart narrows a decision by 2.46 times for independent
 noise, and a little less for the noise's 6 to 17 % correlation between
 strobes. Seven strobes left 1.0016 mV at ss_cold on the resistance
 extraction (doc/failures/decision_noise_on_resistance_extraction.rst). The
-decision_noise_mv row holds the voted figure to 1.0 mV at each corner.
-``make noise`` reruns the cal bench with seeded noise sources sized from
-this bench on 40 samples a corner and records the residual's spread in
-doc/noise.rst.
+decision_noise_mv row holds the figure of nine strobes to 1.0 mV at each
+corner. The first four bits are decided by three strobes: with one, the
+cal bench with seeded noise sources left a unit two codes off at 7.63 mV
+at tt, and with three the same 40 samples read 5.16 mV at worst, with no
+unit moved by more than one code
+(doc/failures/decision_noise_on_early_bits.rst). ``make noise`` reruns
+the cal bench with those sources, sized from this bench, on 40 samples a
+corner and records the residual's spread in doc/noise.rst; its record on
+the present logic is not made yet (signoff/pending, noise_record).
 
 8. Unit model
 =============

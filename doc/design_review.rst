@@ -368,8 +368,13 @@ The trimmed error of the worst unit of each sample is 0.27 to 3.09 mV
 over the 120 samples of the three corners, and the worst unit over the
 40 of the crossing reads 3.76 mV, inside the 8 mV limit. The transients
 are noiseless, so these figures leave the decision noise out; ``make
-noise`` adds it and its record of 40 samples a corner is not made yet
-(signoff/pending, noise_record).
+noise`` adds it, and its record of 40 samples a corner on the present
+logic is not made yet (signoff/pending, noise_record). Its attempt with
+the first four bits on one strobe read 7.63 mV at tt (section 10, C6),
+which the terms above do not hold: a wrong decision on an upper bit
+leaves the unit about as far from the threshold as that trial was. With
+three strobes on those bits the same samples with the same noise read
+5.16 mV at worst at tt.
 The LSB at the crossing reaches 5.38 mV on one sample of the 40 against
 the 6.0 mV target, with the 1:10 branch mirrors, and the low side with
 the noise added in power is 6.6 mV against the 8 mV limit.
@@ -428,12 +433,16 @@ still open and stands in signoff/pending.
        comparator input from 100 kHz up. The last two bits were first
        decided by the majority of seven strobes, which left 0.95 to
        0.98 mV on the capacitance-only core and up to 1.0016 mV on the
-       resistance extraction. Nine strobes leave 0.866 to 0.885 mV, and
-       the calibration takes 92 clocks (9.15 us)
-       (doc/failures/decision_noise_single_strobe.rst and
-       decision_noise_on_resistance_extraction.rst).
-     - noise bench, decision_noise_mv; logic bench (the vote);
-       ``make noise`` for the tail (record of 40 samples not made yet)
+       resistance extraction. Nine strobes leave 0.866 to 0.885 mV. The
+       first four bits stayed on one strobe until the noise record showed
+       a unit two codes off (C6, section 10); they are now decided by three
+       strobes, 1.41 mV at tt, and the calibration takes 116 clocks
+       (11.55 us) (doc/failures/decision_noise_single_strobe.rst,
+       decision_noise_on_resistance_extraction.rst and
+       decision_noise_on_early_bits.rst).
+     - noise bench, decision_noise_mv and early_decision_noise_mv; logic
+       bench (every vote); ``make noise`` for the tail (record of 40
+       samples a corner on the present logic not made yet)
    * - R32
      - The LSB at VOUT follows the detector loads, so it reached 7.6 mV in
        the IP (8.0 mV on the trim DAC bench) at ff, 105 C, 1.98 V with
@@ -705,3 +714,37 @@ with its fix, which is in commit b85be42.
        signoff/crossings.toml. The CI time is open against the 30
        minutes it aims at.
      - detect_slope; signoff/pending (ci_time)
+
+10. Found in the noise record of 438ace9
+========================================
+
+``make noise NOISE_JOBS=8`` on 438ace9, with the machine to itself, ran
+the cal bench with seeded noise sources on 40 samples of draw 2 at tt and
+ss_cold and was stopped at ff_hot once the cause below was clear. The
+table lists what it found, with its fix, which is in commit 6ed218a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C6
+     - The worst trimmed error was 7.63 mV at tt and 6.49 mV at ss_cold,
+       against 3.00 and 3.09 mV on the same samples without noise. Unit 0
+       of sample 20003 ended two codes off, because one strobe decided
+       the trial of bit 3, 5.58 mV above the threshold, as below it. The
+       first four bits were decided by one strobe with 1.95 to 2.06 mV of
+       noise, and a wrong decision on any bit leaves the unit about as far
+       from the threshold as its trial.
+     - Serious
+     - The first four bits are decided by a majority of three strobes
+       (1.41 mV at tt), and the calibration takes 116 clocks
+       (11.55 us). On the same 40 samples at tt with the same noise the
+       worst unit reads 5.16 mV, and no unit moved by more than one code
+       (doc/failures/decision_noise_on_early_bits.rst).
+     - noise bench (early_decision_noise_mv, printed); logic bench;
+       cal_time_us; signoff/pending (noise_record)

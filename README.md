@@ -26,10 +26,9 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 ## 1. Results
 
 Every figure in the table below comes from one run: `bash .ci/run` with
-an empty HOME on a clean clone of commit b85be42, which ran `signoff run`
+an empty HOME on a clean clone of commit 6ed218a, which ran `signoff run`
 on signoff/habrad.toml, signoff/core.toml and signoff/crossings.toml and
-took 91 minutes on 8 cores, with `make mismatch`, `make noise` and
-`make crossings` running beside it at a lower priority. signoff/habrad.toml
+took 73 minutes on 8 cores with the machine to itself. signoff/habrad.toml
 judges its rows at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, low), with seeds 1 to 10 for
 the mismatch rows, and ended in SIGNOFF PASS (26 of 26 rows, 2 of 2
@@ -51,17 +50,22 @@ contacted at both ends (coupled_gate_contacted_at_one_end.rst), the trim
 DAC's branch mirrors are 1:10 (trim_dac_lsb_at_high_resistors.rst and
 trim_dac_lsb_sampled_spread.rst), the amplifier's tail is doubled
 (zero_amp_recovery_from_top.rst), and the last two bits of each search
-are decided by a majority of nine strobes, so the calibration takes 92
-clocks (decision_noise_single_strobe.rst and
-decision_noise_on_resistance_extraction.rst). The first clean-clone CI run
+are decided by a majority of nine strobes and the first four by a
+majority of three, so the calibration takes 116 clocks
+(decision_noise_single_strobe.rst,
+decision_noise_on_resistance_extraction.rst and
+decision_noise_on_early_bits.rst). The first clean-clone CI run
 on the resistance extraction (f988d5a, a commit lost with its machine
 before it landed) missed flatness_db, decision_noise_mv and settle_ns and
 ran the range bench and the model check past their time-outs. The
 clean-clone CI run of 2efb8df, with the circuits of b85be42, ended in
 SIGNOFF FAIL on signoff/habrad.toml only because the detect bench ran
 past 30 minutes at ss_cold with the three records beside it; its time-out
-is now 60 minutes. doc/design_review.rst sections 8 and 9 list those
-misses and their fixes.
+is now 60 minutes. The clean-clone CI run of b85be42 was green, and the
+noise record then attempted on 438ace9, with its circuits, left a unit
+two codes off at 7.63 mV, because the first four bits were decided by
+one strobe; they are now voted. doc/design_review.rst sections 8 to 10
+list those misses and their fixes.
 
 | Figure | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
@@ -69,7 +73,7 @@ misses and their fixes.
 | Zero-level error after trim, worst unit | at most 8 | 2.96 | 2.96 (tt sample 10) | mV |
 | Zero-level error before trim, worst unit (stretch) | at most 8 | 70.7 | 82.0 (ss_cold sample 9) | mV |
 | Untrimmed sigma over trim half-range, unit 0 | at most 0.25 | 0.113 | 0.126 (ss_cold, sigma of 10 samples) | ratio |
-| Calibration time from RST_N release | at most 15 | 9.15 | 9.15 (tt) | us |
+| Calibration time from RST_N release | at most 15 | 11.55 | 11.55 (tt) | us |
 | Amplifier loop phase margin, 5 pF | at least 55 | 86.8 | 73.4 (ff_hot) | deg |
 | S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.95 | -18.64 (ff_hot) | dB |
 | Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.971 | 1.091 (ss_cold) | dB |
@@ -112,7 +116,7 @@ simulations and the model's own search. The model check then runs the
 whole IP's own calibration and a transient of the calibrated chain (three
 copies of the analog top, each reading one unit over its own window in
 2 dB steps), and judges the model at the transistors' codes. In the CI run
-of b85be42 the search on the model ends on the transistors' code of unit 0
+of 6ed218a the search on the model ends on the transistors' code of unit 0
 at every corner (29, 30 and 28 at tt, ss_cold and ff_hot). In 2 dB steps
 the check reads 40, 38 and 40 dB against the model's 40, 42 and 40 dB,
 where at ss_cold the transistors' range starts at the check's first
@@ -140,12 +144,16 @@ itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
 and 2.84 mV at tt, ss_cold and ff_hot and 3.76 mV at the largest-LSB
 crossing, where the LSB spans 4.00 to 5.38 mV against the 6.0 mV target;
 the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless.
-39adbc9 and 92378c8 hold the circuits of
-b8dde23, and 8bd3f2a predates the generic poly feedback resistors of the
-amplifier. The carrier, band and model records therefore predate the
-circuits of b85be42 and stand for their own commits only, and
-signoff/pending lists them (records_stale). On the resistance extraction the range at 1 GHz is given
-by the CI run of b85be42 in the table above, not by `make band`.
+Both records decided the first four bits of each search on one strobe.
+`make noise` on 438ace9 was stopped at ff_hot after tt and ss_cold read
+7.63 and 6.49 mV at worst; on 6ed218a, with three strobes on those bits,
+the cal bench with the same noise sources on the same 40 samples at tt
+reads 5.16 mV at worst (doc/failures/decision_noise_on_early_bits.rst).
+39adbc9 and 92378c8 hold the circuits of b8dde23, and 8bd3f2a predates
+the generic poly feedback resistors of the amplifier. Every record
+therefore stands for its own commit only, and signoff/pending lists them
+(records_stale, noise_record). On the resistance extraction the range at 1 GHz is given
+by the CI run of 6ed218a in the table above, not by `make band`.
 
 ## 2. Use
 
@@ -164,7 +172,7 @@ The make targets are listed in the table below.
 | Target | Job |
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds |
-| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (62 minutes of one core in the CI run of b85be42, beside other runs) |
+| `make sim` | calibrated power sweep of the whole IP at tt, its table and build/sim/range.png (47 minutes of one core in the CI run of 6ed218a) |
 | `make check` | Python packages, logic build, layout, tests, then `signoff run` on every configuration in signoff/, side by side (the CI job) |
 | `make crossings`, `make mismatch`, `make carrier`, `make band` | the records of section 1 |
 | `make noise` | the cal bench with seeded noise sources sized by the noise bench, 40 samples a corner, into doc/noise.rst (several hours of two cores; NOISE_JOBS sets the cores) |
@@ -195,24 +203,25 @@ items are the following.
 
 - signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
   core's resistance extraction (-18.95 dB at tt and -18.64 dB at ff_hot in
-  the CI run of b85be42), but signoff counts it as met on the schematic
+  the CI run of 6ed218a), but signoff counts it as met on the schematic
   only, since the bench's loads have no layout. DRC, LVS, extraction, the
   divider rows and the planted layout fault pass.
 - The untrimmed error (stretch, 7.9 to 82.0 mV) is out of reach by area,
   as the datasheet's section 7.4 shows; the trim removes it.
 - The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 91 minutes against the 30 it aims at. The range bench on the
-  core's resistance extraction took 62 to 71 minutes a corner in that run,
+- CI took 73 minutes against the 30 it aims at. The range bench on the
+  core's resistance extraction took 47 to 52 minutes a corner in that run,
   and the model check runs three calibrated chains a corner.
-- The records of section 1 other than the crossings predate the circuits
+- Every record of section 1 predates the three-strobe decisions of the
+  first four bits, the carrier, band and model records also the circuits
   of b85be42, and the noise record of 40 samples a corner is not made
   yet.
 - The change onto a unit driven past its full scale creeps at the rail
   for 282 ns at tt; the settle bench prints it and no row judges it.
 - The model check's whole sweep, the model view's per-corner cards and
-  tests, and the return-loss variant habrad_vswr are not built yet. Nine
-  votes would take the variant's calibration over its 15 us.
+  tests, and the return-loss variant habrad_vswr are not built yet. The
+  votes would take the variant's calibration to 23 us, over its 15 us.
 
 ## 5. Contents
 
