@@ -129,22 +129,23 @@ command and the commit that made it.
 
 | Record | Target | Commit | What it holds |
 |---|---|---|---|
-| doc/crossings.rst | `make crossings` | 2efb8df | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
+| doc/crossings.rst | `make crossings` | e62b34b | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
 | doc/mismatch.rst | `make mismatch` | 438ace9 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
 | doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f (lost before it landed) | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
-doc/crossings.rst was made on 2efb8df, whose circuits are those of
-b85be42. At its five crossings the trimmed error is 0.55 to 1.36 mV and
+doc/crossings.rst was made on e62b34b, the present circuits and logic,
+with the machine to itself. At its five crossings the trimmed error is 0.55 to 1.36 mV and
 the detect bench's slope 0.971 to 0.988. doc/mismatch.rst was made on
 438ace9, whose circuits are those of b85be42, with the machine to
 itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
 and 2.84 mV at tt, ss_cold and ff_hot and 3.76 mV at the largest-LSB
 crossing, where the LSB spans 4.00 to 5.38 mV against the 6.0 mV target;
 the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless.
-Both records decided the first four bits of each search on one strobe.
+The mismatch record decided the first four bits of each search on one
+strobe.
 `make noise` on 438ace9 was stopped at ff_hot after tt and ss_cold read
 7.63 and 6.49 mV at worst; on 6ed218a, with three strobes on those bits,
 the cal bench with the same noise sources on the same 40 samples at tt
@@ -213,8 +214,8 @@ items are the following.
 - CI took 73 minutes against the 30 it aims at. The range bench on the
   core's resistance extraction took 47 to 52 minutes a corner in that run,
   and the model check runs three calibrated chains a corner.
-- Every record of section 1 predates the three-strobe decisions of the
-  first four bits, the carrier, band and model records also the circuits
+- Every record of section 1 but the crossings predates the three-strobe
+  decisions of the first four bits, the carrier, band and model records also the circuits
   of b85be42, and the noise record of 40 samples a corner is not made
   yet.
 - The change onto a unit driven past its full scale creeps at the rail
