@@ -11,8 +11,9 @@ Habrad calibration with a carrier present at reset release
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* A 1 GHz carrier at carrier_dbm is present from the supply ramp until
-* 9.2 us, so the search trims its response out with the offset. The carrier
+* A 1 GHz carrier at carrier_dbm is present from the supply ramp through
+* the 11.6 us search to 16.4 us, so the search trims its response out with
+* the offset. The carrier
 * level moves the nulled offset continuously through the code boundaries.
 * Each unit is read with the carrier on after READY, then again once it
 * is removed.
