@@ -299,9 +299,9 @@ each search on one strobe) the worst trimmed error is
 between adjacent codes is 1.136 LSB, the LSB spans 4.00 to 5.38 mV over
 the 40 samples at that crossing against the 6.0 mV target, and the
 comparator's offset sigma over the same samples is 0.438 to 0.467 mV.
-These transients are noiseless. With seeded noise sources (section 7.6)
-the same 40 samples read 5.16 mV at worst at tt on the present logic; the
-record of ``make noise`` at every corner is not made yet.
+These transients are noiseless. With seeded noise sources (section 7.6,
+``make noise`` on bbdb7e6) the same 40 samples read 5.16, 4.42 and
+4.08 mV at worst at tt, ss_cold and ff_hot.
 
 6. Typical performance characteristics
 ======================================
@@ -666,9 +666,9 @@ The noise at the comparator input is an estimate from .noise of the closed
 chain, because ngspice's devices are silent in a transient. The noise bench
 holds unit 0 at code 32 with CENTRE low and the input terminated, and reads
 the preamplifier's output referred to its input, from 100 kHz to 10 GHz.
-Noise slower than 100 kHz moves every trial of a unit's 3.0 us search
+Noise slower than 100 kHz moves every trial of a unit's 3.8 us search
 alike and is given apart. The figures of the noise bench from the
-clean-clone CI run of b85be42, on the core's resistance extraction, are
+clean-clone CI run of 6ed218a, on the core's resistance extraction, are
 given in the table below.
 
 .. list-table::
@@ -714,8 +714,38 @@ at tt, and with three the same 40 samples read 5.16 mV at worst, with no
 unit moved by more than one code
 (doc/failures/decision_noise_on_early_bits.rst). ``make noise`` reruns
 the cal bench with those sources, sized from this bench, on 40 samples a
-corner and records the residual's spread in doc/noise.rst; its record on
-the present logic is not made yet (signoff/pending, noise_record).
+corner and records the residual's spread in doc/noise.rst. Its record on
+bbdb7e6, whose circuits and logic are those of 6ed218a, made with the
+machine to itself, is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Trimmed error of the worst unit of each sample (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Median over 40 samples
+     - 2.04
+     - 2.11
+     - 2.04
+   * - 90th percentile
+     - 3.30
+     - 3.21
+     - 2.81
+   * - Worst
+     - 5.16
+     - 4.42
+     - 4.08
+   * - Trim sigma ratio
+     - 0.175
+     - 0.191
+     - 0.165
+
+No unit of the 360 exceeds the 8 mV limit. The sources are held for
+2 ns and sized to the noise from 100 kHz up; the 0.54 to 0.70 mV rms
+below 100 kHz, which moves a whole search alike, is not in them.
 
 8. Unit model
 =============

@@ -367,14 +367,14 @@ noise bench of the clean-clone CI run of b85be42.
 The trimmed error of the worst unit of each sample is 0.27 to 3.09 mV
 over the 120 samples of the three corners, and the worst unit over the
 40 of the crossing reads 3.76 mV, inside the 8 mV limit. The transients
-are noiseless, so these figures leave the decision noise out; ``make
-noise`` adds it, and its record of 40 samples a corner on the present
-logic is not made yet (signoff/pending, noise_record). Its attempt with
-the first four bits on one strobe read 7.63 mV at tt (section 10, C6),
-which the terms above do not hold: a wrong decision on an upper bit
-leaves the unit about as far from the threshold as that trial was. With
-three strobes on those bits the same samples with the same noise read
-5.16 mV at worst at tt.
+are noiseless, so these figures leave the decision noise out. ``make
+noise`` adds it: its record on bbdb7e6, with three strobes on the first
+four bits, reads 5.16, 4.42 and 4.08 mV at worst at tt, ss_cold and
+ff_hot on the same 40 samples, with medians of 2.04 to 2.11 mV. Its
+attempt with the first four bits on one strobe read 7.63 mV at tt
+(section 10, C6), which the terms above do not hold: a wrong decision on
+an upper bit leaves the unit about as far from the threshold as that
+trial was.
 The LSB at the crossing reaches 5.38 mV on one sample of the 40 against
 the 6.0 mV target, with the 1:10 branch mirrors, and the low side with
 the noise added in power is 6.6 mV against the 8 mV limit.
@@ -441,8 +441,8 @@ still open and stands in signoff/pending.
        decision_noise_on_resistance_extraction.rst and
        decision_noise_on_early_bits.rst).
      - noise bench, decision_noise_mv and early_decision_noise_mv; logic
-       bench (every vote); ``make noise`` for the tail (record of 40
-       samples a corner on the present logic not made yet)
+       bench (every vote); ``make noise`` for the tail (doc/noise.rst,
+       bbdb7e6: 5.16 mV at worst over 120 samples)
    * - R32
      - The LSB at VOUT follows the detector loads, so it reached 7.6 mV in
        the IP (8.0 mV on the trim DAC bench) at ff, 105 C, 1.98 V with
@@ -747,4 +747,5 @@ table lists what it found, with its fix, which is in commit 6ed218a.
        worst unit reads 5.16 mV, and no unit moved by more than one code
        (doc/failures/decision_noise_on_early_bits.rst).
      - noise bench (early_decision_noise_mv, printed); logic bench;
-       cal_time_us; signoff/pending (noise_record)
+       cal_time_us; ``make noise`` (doc/noise.rst, bbdb7e6: 5.16, 4.42
+       and 4.08 mV at worst at tt, ss_cold and ff_hot)

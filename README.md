@@ -133,7 +133,7 @@ command and the commit that made it.
 | doc/mismatch.rst | `make mismatch` | 438ace9 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
-| doc/noise.rst | `make noise NOISE_SAMPLES=2 NOISE_CORNERS='tt'` | dd8427f (lost before it landed) | a test of the target: the cal bench with seeded noise sources on 2 samples at tt; the record of 40 samples a corner is not made yet |
+| doc/noise.rst | `make noise` | bbdb7e6 | the cal bench with seeded noise sources, sized by the noise bench, on 40 samples of draw 2 at tt, ss_cold and ff_hot |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
 doc/crossings.rst was made on e62b34b, the present circuits and logic,
@@ -147,9 +147,11 @@ the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless.
 The mismatch record decided the first four bits of each search on one
 strobe.
 `make noise` on 438ace9 was stopped at ff_hot after tt and ss_cold read
-7.63 and 6.49 mV at worst; on 6ed218a, with three strobes on those bits,
-the cal bench with the same noise sources on the same 40 samples at tt
-reads 5.16 mV at worst (doc/failures/decision_noise_on_early_bits.rst).
+7.63 and 6.49 mV at worst (doc/failures/decision_noise_on_early_bits.rst).
+doc/noise.rst was made on bbdb7e6, whose circuits and logic are those of
+6ed218a, with three strobes on the first four bits and the machine to
+itself: the worst unit reads 5.16, 4.42 and 4.08 mV at tt, ss_cold and
+ff_hot, and none of the 360 exceeds 8 mV.
 39adbc9 and 92378c8 hold the circuits of b8dde23, and 8bd3f2a predates
 the generic poly feedback resistors of the amplifier. Every record
 therefore stands for its own commit only, and signoff/pending lists them
