@@ -291,8 +291,8 @@ without mismatch. Its figures are given in the table below.
      - 16.0
 
 On 40 samples of a second mismatch draw (``make mismatch``, commit
-438ace9, whose circuits are those of b85be42, with the first four bits of
-each search on one strobe) the worst trimmed error is
+bbdb7e6, whose circuits and logic are those of 6ed218a) the worst
+trimmed error is
 3.00 mV at tt, 3.09 mV at ss_cold, 2.84 mV at ff_hot and 3.76 mV at ff,
 105 C, 1.98 V with resistors high, so no unit of the 120 a corner exceeds
 8 mV, and trim_sigma_ratio is 0.166 to 0.192. The worst trim DAC step
@@ -454,7 +454,7 @@ resistance extraction.
 
 The trimmed zero-level error of the worst unit over 40 samples of a second
 mismatch draw at tt, ss_cold and ff_hot is shown below. It comes from the
-runs of ``make mismatch`` (section 9) at commit 438ace9.
+runs of ``make mismatch`` (section 9) at commit bbdb7e6.
 
 .. image:: mismatch.png
    :alt: Zero-level error histogram
@@ -603,7 +603,7 @@ threshold as its trial was, so the first four bits are voted too
 
 The untrimmed zero-level error is reported against the 8 mV of the trimmed
 limit as a stretch row, and it is out of reach by design area. Over the 40
-samples of ``make mismatch`` at commit 438ace9 the sigma of unit 0's
+samples of ``make mismatch`` at commit bbdb7e6 the sigma of unit 0's
 untrimmed error at VOUT is 21.8 mV at tt, 25.3 mV at ss_cold and 19.2 mV
 at ff_hot.
 A volt at the excited gate moves VOUT by 28.0, 34.3 and 22.9 V/V (gain times
@@ -743,7 +743,9 @@ machine to itself, is given in the table below.
      - 0.191
      - 0.165
 
-No unit of the 360 exceeds the 8 mV limit. The sources are held for
+No unit of the 360 exceeds the 8 mV limit, and against the noiseless
+``make mismatch`` on the same commit and samples 73 units ended one code
+away and none two. The sources are held for
 2 ns and sized to the noise from 100 kHz up; the 0.54 to 0.70 mV rms
 below 100 kHz, which moves a whole search alike, is not in them.
 

@@ -329,11 +329,11 @@ by at most one step, and the centre cell then adds about half an LSB. The
 residual therefore lies between the centre step less the worst step, and
 the centre step, each in LSB, widened on both sides by the comparator's
 threshold and by the decision noise. The terms below are the worst of
-``make mismatch`` on commit 438ace9, whose circuits are those of b85be42
-(40 samples of draw 2 at tt, ss_cold and ff_hot, and at ff, 105 C, 1.98 V
-with resistors high, the crossing with the largest LSB), which runs the
-trim_dac, comparator and cal benches on the same samples, and of the
-noise bench of the clean-clone CI run of b85be42.
+``make mismatch`` on commit bbdb7e6, whose circuits and logic are those
+of 6ed218a (40 samples of draw 2 at tt, ss_cold and ff_hot, and at ff,
+105 C, 1.98 V with resistors high, the crossing with the largest LSB),
+which runs the trim_dac, comparator and cal benches on the same samples,
+and of the noise bench in ``make noise`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +454,7 @@ still open and stands in signoff/pending.
        4.88 mV at that crossing, 4.27 to 5.04 mV over the 10 samples of
        CI, 4.27 to 5.54 mV over 40 samples of the trim DAC bench
        there and 4.00 to 5.38 mV over the 40 of ``make mismatch`` on
-       438ace9, and the trim sigma ratio is 0.103 to 0.126 over the 10
+       bbdb7e6, and the trim sigma ratio is 0.103 to 0.126 over the 10
        samples of CI and 0.166 to 0.192 over the 40 of that record
        (doc/failures/trim_dac_lsb_at_high_resistors.rst and
        trim_dac_lsb_sampled_spread.rst).

@@ -50,5 +50,8 @@ detector_noise_na=81.317 --at amplifier_noise_na=24.875 --at
 noise_step_ns=2.0``, on the commit of this fix) reads 5.16 mV at worst
 (sample 20009, -0.93 mV without noise), and moved 28 of the 120 units by
 one code and none by two. Unit 0 of sample 20003 reads 3.29 mV. The
-record of all three corners (signoff/pending, noise_record) is still to
-be made on this logic.
+record of all three corners, ``make noise`` on bbdb7e6 (doc/noise.rst),
+reads 5.16, 4.42 and 4.08 mV at worst at tt, ss_cold and ff_hot. Unit by
+unit against ``make mismatch`` on the same commit and samples, without
+noise, 73 of the 360 units ended one code away (28, 22 and 23 a corner)
+and none two.

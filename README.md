@@ -130,7 +130,7 @@ command and the commit that made it.
 | Record | Target | Commit | What it holds |
 |---|---|---|---|
 | doc/crossings.rst | `make crossings` | e62b34b | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
-| doc/mismatch.rst | `make mismatch` | 438ace9 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
+| doc/mismatch.rst | `make mismatch` | bbdb7e6 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
 | doc/noise.rst | `make noise` | bbdb7e6 | the cal bench with seeded noise sources, sized by the noise bench, on 40 samples of draw 2 at tt, ss_cold and ff_hot |
@@ -139,13 +139,13 @@ command and the commit that made it.
 doc/crossings.rst was made on e62b34b, the present circuits and logic,
 with the machine to itself. At its five crossings the trimmed error is 0.55 to 1.36 mV and
 the detect bench's slope 0.971 to 0.988. doc/mismatch.rst was made on
-438ace9, whose circuits are those of b85be42, with the machine to
-itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
+bbdb7e6, whose circuits and logic are those of 6ed218a, with the machine
+to itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
 and 2.84 mV at tt, ss_cold and ff_hot and 3.76 mV at the largest-LSB
 crossing, where the LSB spans 4.00 to 5.38 mV against the 6.0 mV target;
-the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless.
-The mismatch record decided the first four bits of each search on one
-strobe.
+the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless,
+and every figure equals that of the record on 438ace9, whose first four
+bits were decided on one strobe.
 `make noise` on 438ace9 was stopped at ff_hot after tt and ss_cold read
 7.63 and 6.49 mV at worst (doc/failures/decision_noise_on_early_bits.rst).
 doc/noise.rst was made on bbdb7e6, whose circuits and logic are those of
@@ -153,9 +153,9 @@ doc/noise.rst was made on bbdb7e6, whose circuits and logic are those of
 itself: the worst unit reads 5.16, 4.42 and 4.08 mV at tt, ss_cold and
 ff_hot, and none of the 360 exceeds 8 mV.
 39adbc9 and 92378c8 hold the circuits of b8dde23, and 8bd3f2a predates
-the generic poly feedback resistors of the amplifier. Every record
-therefore stands for its own commit only, and signoff/pending lists them
-(records_stale, noise_record). On the resistance extraction the range at 1 GHz is given
+the generic poly feedback resistors of the amplifier. Those three records
+therefore stand for their own commits only, and signoff/pending lists them
+(records_stale). On the resistance extraction the range at 1 GHz is given
 by the CI run of 6ed218a in the table above, not by `make band`.
 
 ## 2. Use
@@ -216,10 +216,9 @@ items are the following.
 - CI took 73 minutes against the 30 it aims at. The range bench on the
   core's resistance extraction took 47 to 52 minutes a corner in that run,
   and the model check runs three calibrated chains a corner.
-- Every record of section 1 but the crossings predates the three-strobe
-  decisions of the first four bits, the carrier, band and model records also the circuits
-  of b85be42, and the noise record of 40 samples a corner is not made
-  yet.
+- The carrier, band and model records of section 1 predate the circuits
+  of b85be42 and the three-strobe decisions of the first four bits; the
+  crossings, mismatch and noise records are of the present circuits.
 - The change onto a unit driven past its full scale creeps at the rail
   for 282 ns at tt; the settle bench prints it and no row judges it.
 - The model check's whole sweep, the model view's per-corner cards and
