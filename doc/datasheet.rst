@@ -745,9 +745,9 @@ machine to itself, is given in the table below.
 
 No unit of the 360 exceeds the 8 mV limit, and against the noiseless
 ``make mismatch`` on the same commit and samples 73 units ended one code
-away and none two. The sources are held for
-2 ns and sized to the noise from 100 kHz up; the 0.54 to 0.70 mV rms
-below 100 kHz, which moves a whole search alike, is not in them.
+away and none two. The sources are held for 2 ns and sized to the noise
+from 100 kHz up; the 0.54 to 0.70 mV rms below 100 kHz, which moves a
+whole search alike, is not in them.
 
 8. Unit model
 =============

@@ -34,7 +34,11 @@ capacitors high) and ff_hot (1.98 V, 105 C, low), with seeds 1 to 10 for
 the mismatch rows, and ended in SIGNOFF PASS (26 of 26 rows, 2 of 2
 planted faults). signoff/crossings.toml ended in SIGNOFF PASS (8 of 8
 rows, 1 of 1 planted fault). signoff/core.toml ended in SIGNOFF OPEN, with
-only core_s11_db open for its listed reason (section 4). In every run the
+only core_s11_db open for its listed reason (section 4). The same run on
+a clean clone of c8e97d0, whose circuits and logic are those of 6ed218a,
+took 77 minutes, ended in the same three verdicts and wrote the same
+value for every row of the three configurations; doc/characteristics.rst
+is taken from it. In every run the
 core is its Magic extraction with resistance, and the bias, trim DACs, mux,
 amplifier and comparator are schematics with estimated wire loads. Every
 whole-IP figure is the circuit with the calibration logic running in
@@ -213,7 +217,7 @@ items are the following.
   as the datasheet's section 7.4 shows; the trim removes it.
 - The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 73 minutes against the 30 it aims at. The range bench on the
+- CI took 73 and 77 minutes (6ed218a and c8e97d0) against the 30 it aims at. The range bench on the
   core's resistance extraction took 47 to 52 minutes a corner in that run,
   and the model check runs three calibrated chains a corner.
 - The carrier, band and model records of section 1 predate the circuits
