@@ -357,6 +357,9 @@ and of the noise bench in ``make noise`` on the same commit.
    * - Decision noise, three sigma of a voted decision
      - 2.66 mV
      - noise bench (0.885 mV rms at ss_cold)
+   * - Decision noise on the first four bits, three sigma of three strobes
+     - 4.24 mV
+     - noise bench (1.41 mV rms at tt)
    * - Low side at 5.38 mV, (1.136 - 0.480) LSB + 1.54 mV
      - 5.1 mV; 6.6 mV with the noise added in power
      - at the largest LSB
@@ -372,9 +375,11 @@ noise`` adds it: its record on bbdb7e6, with three strobes on the first
 four bits, reads 5.16, 4.42 and 4.08 mV at worst at tt, ss_cold and
 ff_hot on the same 40 samples, with medians of 2.04 to 2.11 mV. Its
 attempt with the first four bits on one strobe read 7.63 mV at tt
-(section 10, C6), which the terms above do not hold: a wrong decision on
-an upper bit leaves the unit about as far from the threshold as that
-trial was.
+(section 10, C6), which the low and high sides above do not hold: a
+wrong decision on an upper bit leaves the unit about as far from the
+threshold as that trial was, which with three strobes is within 4.24 mV
+at three sigma. The sides are not summed with that term here; the noise
+record holds the two together.
 The LSB at the crossing reaches 5.38 mV on one sample of the 40 against
 the 6.0 mV target, with the 1:10 branch mirrors, and the low side with
 the noise added in power is 6.6 mV against the 8 mV limit.
