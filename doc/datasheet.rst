@@ -199,7 +199,10 @@ bits are low and the mux follows SEL, so the untrimmed zero level of any
 unit can be read at VOUT. From the release until READY the mux follows the
 search and SEL is ignored. Once READY is high the strobe stays low, the
 trim codes hold, and the mux follows SEL again. A new calibration needs a
-new reset.
+new reset. The trim codes hold the zero level at the temperature of the
+calibration and do not follow it. A later change of temperature moves the
+zero level, beyond 8 mV on a unit with a large untrimmed offset, so the
+system must reset the IP again once the temperature has moved.
 
 A steady carrier that is present during calibration is nulled with the
 offset. The calibration record under a 1 GHz carrier at tt shows that a
@@ -532,20 +535,14 @@ The detector's mean drain current reaches VOUT through three poles. The
 drain node of the selected unit sees RL (18 kohm) in parallel with the mux
 and the amplifier's input resistor (11 kohm), with CL (0.67 pF) and its
 wiring, which gives about 5 ns. The feedback resistor Rf (132.8 kohm) with
-Cf (91 fF) gives 12 ns. The closed amplifier loop crosses over at 7.6 to
-8.6 MHz in the loop bench (about 20 ns). Together they set a video
-bandwidth near 6.8 MHz at tt. An AC analysis of the schematic signal path
-(a current into the drain of unit 0, read at VOUT) gave 6.9 MHz at tt,
-7.0 MHz at ss, -40 C and 1.62 V, and 6.4 MHz at ff, 105 C and 1.98 V. It
-was run once outside the testbenches and is not part of CI.
+Cf (91 fF) gives 12 ns. The closed amplifier loop adds a third pole, and
+the three poles pass most of an envelope term at 10 MHz.
 
 VOUT therefore follows the power envelope of a modulated input up to a few
 megahertz. A carrier fully modulated by a tone has a power envelope whose
 term at the tone frequency is 1.33 times the mean power. VOUT ripples by
-that much at tones well below the video bandwidth, and by about 70 % of
-the reading at 10 MHz, where the video path passes about half of the term
-(the design review estimated up to 95 % from the averaging RC alone, as
-finding R20). The mean power must be taken by averaging VOUT over a whole
+that much at tones well below the video bandwidth, and by most of it at
+10 MHz. The mean power must be taken by averaging VOUT over a whole
 number of envelope periods, or over at least 43 periods of the slowest
 envelope component, which keeps the ripple of a boxcar average within 1 %
 of the reading (0.04 dB). The peak envelope power must also stay below the

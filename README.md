@@ -197,7 +197,7 @@ The IP pins are listed in the table below. The pad is outside the core.
 | VZERO | in | zero-level reference, 0.4 V nominal, sinks up to 10 uA |
 | IBIAS | in | 10 uA bias current into the pin |
 | CLK | in | 10 MHz clock (logic) |
-| RST_N | in | reset, low active, released at least 2 us after VDD and IBIAS are stable |
+| RST_N | in | reset, low active, released at least 2 us after VDD and IBIAS are stable, and again after the temperature has moved |
 | SEL[1:0] | in | unit select once READY is high (0, 1, 2; 3 selects unit 2) |
 | READY | out | high when calibration is complete (logic) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
