@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model.py    Unit model from block simulations, checked on transistors
+# model.py    Unit model from block simulations, and its own range
 # ============================================================================
 
 import math
@@ -10,9 +10,9 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
-from scipy.integrate import trapezoid
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -30,25 +30,11 @@ FREQUENCY      = 1e9                 # Hz
 VZERO          = 0.4                 # V
 MID_CODE       = 32
 
-# Transistor check: each unit over its own window in 2 dB steps, unit 0
-# from the lowest range start seen at any corner (ss_cold) to the top of
-# its swing, the others 8 dB a tap higher
-CHECK_FIRST    = -30.0
-CHECK_LEVELS   = 14
-LAST_DBM       = 12.0
-STEP_DB        = 2.0
-LEVEL_TIME     = 100e-9              # s a level
-
-# The first level is held twice as long, because its coupling capacitor
-# charges from no carrier at all and its gate tail would read 0.34 dB high
-# after 100 ns (ss_cold, every unit alike)
-FIRST_TIME     = 2 * LEVEL_TIME
-WINDOW         = 40e-9               # s, read at the end of each level
-MAX_STEP       = 1e-9                # s
-
-# Model sweep
+# Model sweep, from the lowest level of the range bench to its highest
 MODEL_FIRST    = -40.0
+LAST_DBM       = 12.0
 MODEL_STEP_DB  = 0.5
+STEP_DB        = 2.0                 # dB, the range bench's step
 
 # Block sweeps
 GATE_SPAN      = 0.35                # V either side of VB
@@ -62,11 +48,14 @@ THRESHOLD_SPAN = 3e-3                # V either side of zero
 THRESHOLD_STEP = 0.2e-3              # V
 STROBE_PERIOD  = 200e-9              # s
 
-# The agreement window runs from the response of the transistor composite
-# at its range's lower end up to the output swing, taken as the VOUT where
-# the chain's incremental gain has fallen to half.
+# The output swing's edge, printed in the card, is the VOUT where the
+# chain's incremental gain has fallen to half.
 SWING_GAIN     = 0.5
 HANDOVER_UP    = 0.6                 # V, as the range bench
+
+# Agreement with the transistors: in dB where either reading exceeds this,
+# in LSB of the trim DAC where both lie at or below it
+AGREEMENT_SPLIT = 8e-3               # V
 
 NGSPICE = "ngspice"
 OPENVAF = "openvaf"
@@ -172,19 +161,6 @@ def read(folder, name, vectors):
 def point(folder, name, vectors):
     columns = read(folder, name, vectors)
     return {vector: float(columns[vector][0]) for vector in vectors}
-
-
-def window_mean(time, values, start, end):
-    if start < time[0] or end > time[-1] * (1 + 1e-9):
-        raise BenchError(f"window [{start:.4g}, {end:.4g}] s lies outside "
-                         f"the run [{time[0]:.4g}, {time[-1]:.4g}] s")
-    inside = (time > start) & (time < end)
-    if np.count_nonzero(inside) < 10:
-        raise BenchError(f"window [{start:.4g}, {end:.4g}] s holds too few "
-                         "points")
-    grid = np.concatenate(([start], time[inside], [min(end, time[-1])]))
-    return float(trapezoid(np.interp(grid, time, values), grid)
-                 / (grid[-1] - grid[0]))
 
 
 def echoed(output, name):
@@ -296,7 +272,7 @@ def chain_vectors():
     return names
 
 
-def blocks_deck(header, netlist, vdd, flat):
+def blocks_deck(header, netlist, vdd, flat, frequency=FREQUENCY):
     """Operating points, trim steps, chain transfer and gate coupling."""
     vectors = " ".join(chain_vectors())
     gates = " ".join(gate(unit, flat) for unit in UNITS)
@@ -319,7 +295,7 @@ def blocks_deck(header, netlist, vdd, flat):
               "alter VC0 dc = 0",
               f"dc IINJ 0 {INJECT_TOP:g} {INJECT_STEP:g}",
               f"write inject.raw {vectors}",
-              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              f"ac lin 1 {frequency:g} {frequency:g}",
               f"write coupling.raw {gates}",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -414,11 +390,15 @@ def threshold(folder, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Transistor calibration and check
+# Whole-IP decks of benches/
 # ----------------------------------------------------------------------------
 
-def cal_deck(header, netlist, folder):
-    """benches/cal.sp with its includes written out for this folder."""
+def bench_deck(header, netlist, folder, name):
+    """benches/NAME with its includes written out for this folder.
+
+    The deck's .inc files are written in, the cells come from the header
+    and netlist of the run, and the compiled logic is copied beside it.
+    """
     def expand(path):
         text = path.read_text()
 
@@ -433,139 +413,13 @@ def cal_deck(header, netlist, folder):
     if not logic.is_file():
         raise BenchError(f"no compiled logic at {logic}; run make cosim")
     shutil.copy(logic, folder / "habrad_cal.vvp")
-    deck = expand(ROOT / "benches" / "cal.sp")
+    deck = expand(ROOT / "benches" / name)
     deck = deck.replace("$ROOT/build/cosim/habrad_cal.vvp", "./habrad_cal.vvp")
     if "$ROOT" in deck:
-        raise BenchError("benches/cal.sp names $ROOT where no logic is")
+        raise BenchError(f"benches/{name} names $ROOT where no logic is")
     title, body = deck.split("\n", 1)
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
                       body])
-
-
-def calibrate(folder, header, netlist):
-    """Codes and trimmed residuals of the whole IP's own calibration."""
-    output = simulate(folder, "cal.sp", cal_deck(header, netlist, folder))
-    codes = {unit: int(round(echoed(output, f"code{unit}"))) for unit in UNITS}
-    residuals = {unit: echoed(output, f"trimmed{unit}_mv") * 1e-3
-                 for unit in UNITS}
-    if not all(0 <= code <= 63 for code in codes.values()):
-        raise BenchError(f"the calibration ended at codes {codes}")
-    return codes, residuals
-
-
-def check_levels(unit):
-    """A unit's own window, 8 dB a tap above the one before."""
-    first = CHECK_FIRST + TAP_DB[unit]
-    return levels(first, last=first + STEP_DB * (CHECK_LEVELS - 1))
-
-
-def staircase(steps):
-    points = [f"0 {steps[0]:g}"]
-    for index, dbm in enumerate(steps[1:], start=1):
-        start = FIRST_TIME + (index - 1) * LEVEL_TIME
-        points.append(f"{start:.6g} {dbm - STEP_DB:g} "
-                      f"{start + 0.5e-9:.6g} {dbm:g}")
-    return " ".join(points)
-
-
-def check_gate(unit, flat):
-    """Excited gate of the unit read in its own copy of the core."""
-    return (f"v(xcore{unit}.xd{unit}_g1)" if flat
-            else f"v(xcore{unit}.xd{unit}.g1)")
-
-
-def check_vectors(flat):
-    names = [f"v({node}{unit})" for unit in UNITS
-             for node in ("dbm", "vout", "vzero")]
-    return ["v(vb)"] + names + [check_gate(unit, flat) for unit in UNITS]
-
-
-def check_deck(header, netlist, vdd, flat, codes):
-    """Three copies of the analog top, each reading one unit over its window.
-
-    Each copy has its own port, core, mux and amplifier, and only the read
-    unit has its trim DAC, at the code of the transistor calibration with
-    CENTRE high. The other units' outputs stay on the mux as in the IP.
-    """
-    stop = FIRST_TIME + (CHECK_LEVELS - 1) * LEVEL_TIME
-    saved = " ".join(check_vectors(flat))
-    lines = ["Habrad unit model: transistor check of the calibrated chain",
-             f'.include "{header}"', f'.include "{netlist}"',
-             "* Tighter than the default, because looser tolerances give the",
-             "* excited gate a false rectified bias shift. KLU is faster here.",
-             ".options reltol=1e-6 klu"]
-    lines += ruled("Supply and bias")
-    lines += supply(vdd)
-    for unit in UNITS:
-        outputs = " ".join(f"{side}{other}_{unit}" for other in UNITS
-                           for side in ("N", "P"))
-        selects = " ".join(f"S{unit}_{other}" for other in UNITS)
-        pins = " ".join(f"T{unit}_{bit}" for bit in range(6))
-        lines += ruled(f"Copy {unit}, reading unit {unit}")
-        lines += [
-            "* 50 ohm port whose available power in dBm is v(dbm)",
-            f"BPORT{unit} port_src{unit} 0 V = 2*sqrt(0.1*pwr(10, "
-            f"v(dbm{unit})/10)) * sin({2 * math.pi * FREQUENCY:.10g}*time)",
-            f"RPORT{unit} port_src{unit} RFIN{unit} 50",
-            f"VDBM{unit}  dbm{unit} 0 pwl({staircase(check_levels(unit))})",
-            f"XCORE{unit} RFIN{unit} VB {outputs} VDD 0 core"]
-        for bit, level in enumerate(bits(codes[unit])):
-            lines.append(f"VT{unit}_{bit} T{unit}_{bit} 0 {level * vdd:g}")
-        lines += [
-            f"VC{unit}   C{unit} 0 {vdd:g}",
-            f"XDAC{unit} P{unit}_{unit} N{unit}_{unit} {pins} C{unit} VBP "
-            "VDD 0 trim_dac"]
-        lines += [f"CW{side}{other}_{unit} {side}{other}_{unit} 0 40f"
-                  for other in UNITS for side in ("N", "P")]
-        for other in UNITS:
-            level = vdd if other == unit else 0
-            lines.append(f"VS{unit}_{other} S{unit}_{other} 0 {level:g}")
-        lines += [
-            f"XMUX{unit} {outputs} {selects} SELN{unit} SELP{unit} VDD 0 mux",
-            f"XAMP{unit} SELN{unit} SELP{unit} VZERO{unit} VOUT{unit} VBN "
-            "VDD 0 zero_amp",
-            f"VREF{unit} zero_src{unit} 0 {VZERO:g}",
-            f"RREF{unit} zero_src{unit} VZERO{unit} 1k",
-            f"CREF{unit} VZERO{unit} 0 100p",
-            f"CL{unit}   VOUT{unit} 0 5p",
-            f"CWN{unit}S SELN{unit} 0 30f",
-            f"CWP{unit}S SELP{unit} 0 30f",
-            f"CWO{unit}  VOUT{unit} 0 50f"]
-    lines += ruled("Run") + [
-        ".control", f"save {saved}",
-        f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
-        f"write check.raw {saved}", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def check_readings(folder, flat, gate_sensitivity):
-    """Staircase readings of VOUT-VZERO a unit.
-
-    Through the linear Rb the mean gate voltage equals VB once settled. The
-    rest is the tail of the 50 ns gate coupling after each step, which a
-    100 ns level does not fully settle, so it is taken out to first order.
-    """
-    columns = read(folder, "check.raw", check_vectors(flat))
-    time = columns["scale"]
-    if time.size < 100 or np.any(np.diff(time) <= 0):
-        raise BenchError("check.raw holds no rising time scale")
-    readings, shifts = {}, {}
-    for unit in UNITS:
-        wave = columns[f"v(vout{unit})"] - columns[f"v(vzero{unit})"]
-        for index, dbm in enumerate(check_levels(unit)):
-            end = FIRST_TIME + index * LEVEL_TIME
-            start = end - WINDOW
-            level = window_mean(time, columns[f"v(dbm{unit})"], start, end)
-            if abs(level - dbm) > 1e-3:
-                raise BenchError(f"the staircase of unit {unit} reads "
-                                 f"{level:.4g} dBm where {dbm:g} dBm is due")
-            shift = (window_mean(time, columns[check_gate(unit, flat)], start,
-                                 end)
-                     - window_mean(time, columns["v(vb)"], start, end))
-            shifts[(unit, dbm)] = shift
-            readings[(unit, dbm)] = (window_mean(time, wave, start, end)
-                                     - gate_sensitivity * shift)
-    return readings, shifts
 
 
 # ----------------------------------------------------------------------------
@@ -638,16 +492,6 @@ def model_card(folder, temp, drain, flat):
     return unit, coupling, untrimmed, extra
 
 
-def gate_sensitivity(unit):
-    """VOUT per volt of mean gate shift on the excited device alone."""
-    ut = unit_model.thermal_voltage(unit.temp)
-    args = (unit.vt, unit.slope, unit.ispec, unit.theta, ut)
-    delta = 1e-4
-    gm = (unit_model.drain(unit.vb + delta, *args)
-          - unit_model.drain(unit.vb - delta, *args)) / (2 * delta)
-    return float(unit.gain * unit.rl * gm)
-
-
 # ----------------------------------------------------------------------------
 # Model sweep
 # ----------------------------------------------------------------------------
@@ -717,26 +561,51 @@ def composite(readings, step):
     return chosen, fit.conformance(dbm, referred, band=1.0)
 
 
-def agreement(transistor, model, floor, ceiling):
-    """Worst |dB| of model over transistor inside the window, and where."""
-    worst = None
+class Agreement(NamedTuple):
+    db: float               # worst model error in dB, model over transistor
+    db_at: tuple            # its (unit, dbm)
+    db_points: int
+    lsb: float              # worst model error in LSB, model less transistor
+    lsb_at: tuple
+    lsb_points: int
+
+
+def agreement(transistor, model, lsb, split=AGREEMENT_SPLIT):
+    """The model against every transistor reading, (unit, dbm) to volts.
+
+    Where either reading exceeds split the error is in dB, and where both
+    lie at or below it, in LSB of the trim DAC, since a reading near zero
+    has no useful ratio. Each side needs a point, and the worst is the
+    largest magnitude, kept with its sign.
+    """
+    if not lsb > 0:
+        raise BenchError(f"the trim DAC's LSB is {lsb:.4g} V")
+    worst = {"db": (0.0, None, 0), "lsb": (0.0, None, 0)}
     for (unit, dbm), value in sorted(transistor.items()):
-        if value < floor or value + VZERO > ceiling:
-            continue
         estimate = model.get((unit, dbm))
         if estimate is None:
             raise BenchError(f"the model has no point for unit {unit} at "
                              f"{dbm:g} dBm")
-        if not estimate > 0:
-            raise BenchError(f"the model gives {estimate:.4g} V for unit "
-                             f"{unit} at {dbm:g} dBm")
-        error = 10 * math.log10(estimate / value)
-        if worst is None or abs(error) > abs(worst[0]):
-            worst = (error, unit, dbm)
-    if worst is None:
-        raise BenchError("no transistor point lies inside the agreement "
-                         "window")
-    return worst
+        if not (math.isfinite(value) and math.isfinite(estimate)):
+            raise BenchError(f"unit {unit} at {dbm:g} dBm reads "
+                             f"{value:.4g} V and the model {estimate:.4g} V")
+        if max(value, estimate) > split:
+            if not min(value, estimate) > 0:
+                raise BenchError(
+                    f"unit {unit} at {dbm:g} dBm reads {value:.4g} V and "
+                    f"the model {estimate:.4g} V, which have no ratio")
+            side, error = "db", 10 * math.log10(estimate / value)
+        else:
+            side, error = "lsb", (estimate - value) / lsb
+        largest, where, count = worst[side]
+        if where is None or abs(error) > abs(largest):
+            largest, where = error, (unit, dbm)
+        worst[side] = (largest, where, count + 1)
+    for side, (_, where, _) in worst.items():
+        if where is None:
+            raise BenchError(f"no reading falls on the {side} side of "
+                             f"{split * 1e3:g} mV")
+    return Agreement(*worst["db"], *worst["lsb"])
 
 
 # ----------------------------------------------------------------------------
@@ -752,22 +621,6 @@ def write_card(path, corner, unit, coupling, extra, rows):
     for name, value in list(extra.items()) + rows:
         text = f"{value:.6g}" if isinstance(value, float) else str(value)
         lines.append(f"{name:<18} {text}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def write_levels(path, check, shifts, model, floor, ceiling):
-    lines = [f"{'unit':>4}  {'dbm':>6}  {'gate_shift_v':>12}  "
-             f"{'transistor_v':>12}  {'model_v':>12}  {'error_db':>8}  "
-             "judged"]
-    for (unit, dbm), value in sorted(check.items()):
-        estimate = model[(unit, dbm)]
-        error = 10 * math.log10(estimate / value) \
-            if value > 0 and estimate > 0 else float("nan")
-        judged = "yes" if floor <= value and value + VZERO <= ceiling \
-            else "no"
-        lines.append(f"{unit:>4}  {dbm:>6g}  {shifts[(unit, dbm)]:>12.4g}  "
-                     f"{value:>12.6g}  {estimate:>12.6g}  {error:>8.4f}  "
-                     f"{judged}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -790,9 +643,10 @@ def drawn_core(netlist):
                      r"\bxd0_g1\b", text, re.S) is not None
 
 
-def block_card(folder, header, netlist, vdd, temp, flat):
+def block_card(folder, header, netlist, vdd, temp, flat, frequency=FREQUENCY):
     """Block simulations at the corner and the model card they give."""
-    simulate(folder, "blocks.sp", blocks_deck(header, netlist, vdd, flat))
+    simulate(folder, "blocks.sp", blocks_deck(header, netlist, vdd, flat,
+                                              frequency))
     op = point(folder, "op.raw", chain_vectors())
     simulate(folder, "drain.sp", drain_deck(header, netlist, vdd,
                                             op["v(vb)"], op["v(outn0)"]))
@@ -802,12 +656,12 @@ def block_card(folder, header, netlist, vdd, temp, flat):
     return card
 
 
-def corner_card(folder, header, netlist, vdd, temp):
+def corner_card(folder, header, netlist, vdd, temp, frequency=FREQUENCY):
     """Block simulations, the model card and the comparator threshold."""
     flat = drawn_core(netlist)
     osdi = compile_model(folder)
     unit, coupling, untrimmed, extra = block_card(folder, header, netlist,
-                                                  vdd, temp, flat)
+                                                  vdd, temp, flat, frequency)
     level, hysteresis = threshold(folder, vdd)
     searched = {index: unit_model.search(unit, untrimmed[index], level)
                 for index in UNITS}
@@ -815,15 +669,14 @@ def corner_card(folder, header, netlist, vdd, temp):
         searched
 
 
-def print_codes(codes, residuals, searched):
-    print(f"{'unit':>4}  {'cal code':>8}  {'model code':>10}  "
-          f"{'cal residual mV':>15}  {'model residual mV':>17}")
+def print_codes(searched, codes=None):
+    """The model's own search, beside the codes the logic chose if given."""
+    print(f"{'unit':>4}  {'logic code':>10}  {'model code':>10}  "
+          f"{'model residual mV':>17}")
     for index in UNITS:
-        cal_code = "-" if codes is None else codes[index]
-        cal_residual = "-" if residuals is None \
-            else f"{residuals[index] * 1e3:.3f}"
-        print(f"{index:>4}  {cal_code:>8}  {searched[index][0]:>10}  "
-              f"{cal_residual:>15}  {searched[index][1] * 1e3:>17.3f}")
+        logic = "-" if codes is None else codes[index]
+        print(f"{index:>4}  {logic:>10}  {searched[index][0]:>10}  "
+              f"{searched[index][1] * 1e3:>17.3f}")
 
 
 def model_range(folder, corner, header, netlist, vdd, temp):
@@ -846,7 +699,7 @@ def model_range(folder, corner, header, netlist, vdd, temp):
     write_card(folder / "model_card.txt", corner, unit, coupling, extra, rows)
 
     print(f"model card: {folder / 'model_card.txt'}")
-    print_codes(None, None, searched)
+    print_codes(searched)
     print(f"comparator threshold {level * 1e3:.3f} mV, hysteresis "
           f"{hysteresis * 1e3:.3f} mV")
     print(f"range at 0.5 dB steps: {result.range_db:g} dB from "
@@ -854,74 +707,8 @@ def model_range(folder, corner, header, netlist, vdd, temp):
     return result.range_db
 
 
-def model_check(folder, corner, header, netlist, vdd, temp):
-    """The model against an independent transient of the calibrated chain."""
-    flat, osdi, unit, coupling, untrimmed, extra, level, hysteresis, \
-        searched = corner_card(folder, header, netlist, vdd, temp)
-
-    # calibration on transistors, then the calibrated chain
-    codes, residuals = calibrate(folder, header, netlist)
-    simulate(folder, "check.sp", check_deck(header, netlist, vdd, flat,
-                                            codes))
-    check, shifts = check_readings(folder, flat, gate_sensitivity(unit))
-
-    # the model at the transistors' codes, and at its own
-    sets = {
-        "t": {index: (unit_model.offset_for(unit, residuals[index],
-                                            codes[index]), codes[index], 1)
-              for index in UNITS},
-        "m": {index: (untrimmed[index], searched[index][0], 1)
-              for index in UNITS},
-    }
-    couplings = {name: coupling for name in sets}
-    simulate(folder, "model.sp", model_deck(osdi, unit, couplings, sets))
-    model = model_readings(folder, unit, couplings, sets)
-
-    # ranges and agreement
-    chosen, transistor_range = composite(check, STEP_DB)
-    floor = next(reading.response for reading in chosen
-                 if reading.dbm == transistor_range.first_dbm)
-    ceiling = extra["swing_edge"]
-    error, worst_unit, worst_dbm = agreement(check, model["t"], floor,
-                                             ceiling)
-    _, model_range_2db = composite(model["t"], STEP_DB)
-    _, own_range = composite(model["m"], MODEL_STEP_DB)
-
-    rows = [
-        ("threshold_v", level), ("hysteresis_v", hysteresis),
-        ("floor_v", floor), ("ceiling_v", ceiling),
-        ("range_2db_transistor", transistor_range.range_db),
-        ("range_2db_model", model_range_2db.range_db),
-        ("range_05db_model", own_range.range_db),
-    ]
-    for index in UNITS:
-        rows += [(f"untrimmed_{index}", untrimmed[index]),
-                 (f"code_cal_{index}", codes[index]),
-                 (f"code_model_{index}", searched[index][0]),
-                 (f"residual_cal_{index}", residuals[index]),
-                 (f"residual_model_{index}", searched[index][1])]
-    write_card(folder / "model_card.txt", corner, unit, coupling, extra, rows)
-    write_levels(folder / "model_levels.txt", check, shifts, model["t"],
-                 floor, ceiling)
-
-    print(f"model card: {folder / 'model_card.txt'}")
-    print_codes(codes, residuals, searched)
-    print(f"comparator threshold {level * 1e3:.3f} mV, hysteresis "
-          f"{hysteresis * 1e3:.3f} mV")
-    print(f"range at 2 dB steps: transistors {transistor_range.range_db:g} dB "
-          f"from {transistor_range.first_dbm:g} dBm, model "
-          f"{model_range_2db.range_db:g} dB from "
-          f"{model_range_2db.first_dbm:g} dBm, difference "
-          f"{model_range_2db.range_db - transistor_range.range_db:+g} dB")
-    if transistor_range.first_dbm == CHECK_FIRST:
-        print(f"note: the transistors' range starts at the first level of "
-              f"the check, {CHECK_FIRST:g} dBm, and may reach lower")
-    print(f"agreement window {floor * 1e3:.2f} mV to VOUT {ceiling:.3f} V, "
-          f"worst {error:+.3f} dB on unit {worst_unit} at {worst_dbm:g} dBm")
-    return abs(error)
-
-
-def bench(check):
+def settings():
+    """Run folder, cells and corner that signoff gives a command bench."""
     folder = Path(setting("SIGNOFF_DIR")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = existing("SIGNOFF_HEADER")
@@ -930,25 +717,33 @@ def bench(check):
     vdd = number("SIGNOFF_VDD")
     temp = number("SIGNOFF_TEMP")
     (folder / ".spiceinit").write_text(SPICEINIT)
-    if check:
-        return "agreement_db", model_check(folder, corner, header, netlist,
-                                           vdd, temp)
-    return "range_db", model_range(folder, corner, header, netlist, vdd, temp)
+    return folder, corner, header, netlist, vdd, temp
+
+
+def entry(name, work, argv=None):
+    """Run a command bench at the corner of the run and print its figures."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print(f"usage: {name}.py", file=sys.stderr)
+        return 2
+    try:
+        figures = work(*settings())
+    except (BenchError, unit_model.ModelError, raw.RawFileError, ValueError,
+            OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name}: {figure} is {value}", file=sys.stderr)
+            return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {float(value)!r}")
+    return 0
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["--check"]):
-        print("usage: model.py [--check]", file=sys.stderr)
-        return 2
-    try:
-        name, value = bench(argv == ["--check"])
-    except (BenchError, unit_model.ModelError, raw.RawFileError, ValueError,
-            OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print(f"{name} = {value:.4f}")
-    return 0
+    return entry("model", lambda *run: {"range_db": model_range(*run)},
+                 argv)
 
 
 if __name__ == "__main__":

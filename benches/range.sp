@@ -2,6 +2,7 @@ Habrad input range after calibration
 * ============================================================================
 * range.sp    Whole IP, calibration, then each unit in 2 dB steps
 * ============================================================================
+* Run by benches/range.py, which adds the cells of the run
 
 .include habrad_ip.inc
 .include habrad_logic.inc
@@ -43,6 +44,10 @@ VRST rst_src 0 pwl(0 0 3.0u 0 3.001u {vdd})
 
 .control
 save v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero) v(ready) v(xdut.xcore.xd0_g1) v(xdut.outn0)
+save v(l_t0_0) v(l_t0_1) v(l_t0_2) v(l_t0_3) v(l_t0_4) v(l_t0_5)
++ v(l_t1_0) v(l_t1_1) v(l_t1_2) v(l_t1_3) v(l_t1_4) v(l_t1_5)
++ v(l_t2_0) v(l_t2_1) v(l_t2_2) v(l_t2_3) v(l_t2_4) v(l_t2_5)
++ v(l_centre0) v(l_centre1) v(l_centre2)
 tran 1n 22.850u 0 1n
 meas tran ready_at when v(ready)=0.9 rise=1
 
@@ -55,6 +60,30 @@ meas tran oxide_vgs max v(xdut.xcore.xd0_g1) from=14.7u to=22.850u
 meas tran oxide_vgd max gate_drain from=14.7u to=22.850u
 let oxide_peak_v = max(oxide_vgs, oxide_vgd)
 echo "oxide_peak_v = $&oxide_peak_v"
+
+* Codes and centre bits that the logic chose, at the end of the sweep
+let half = v(vdd)[length(time) - 1] / 2
+let code0 = 0
+let code1 = 0
+let code2 = 0
+let weight = 1
+let bit = 0
+while bit < 6
+  let code0 = code0 + weight * (v(l_t0_{$&bit})[length(time) - 1] gt half)
+  let code1 = code1 + weight * (v(l_t1_{$&bit})[length(time) - 1] gt half)
+  let code2 = code2 + weight * (v(l_t2_{$&bit})[length(time) - 1] gt half)
+  let weight = weight * 2
+  let bit = bit + 1
+end
+let centre0 = v(l_centre0)[length(time) - 1] gt half
+let centre1 = v(l_centre1)[length(time) - 1] gt half
+let centre2 = v(l_centre2)[length(time) - 1] gt half
+echo "code0 = $&code0"
+echo "code1 = $&code1"
+echo "code2 = $&code2"
+echo "centre0 = $&centre0"
+echo "centre1 = $&centre1"
+echo "centre2 = $&centre2"
 
 write range.raw v(vdd) v(dbm) v(sel1) v(sel0) v(vout) v(vzero)
 .endc

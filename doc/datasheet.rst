@@ -777,31 +777,33 @@ with the drain held at its operating point, operating points of the trim
 DAC at codes 0, 31, 32, 33 and 63 and with CENTRE high, a DC sweep of a
 current drawn from OUTN0 through the mux and the amplifier, and the
 comparator's threshold from a staircase of strobes up and down. The
-model's own six-bit search runs on these parameters and its codes are
-printed beside those of the whole IP's transistor calibration, which the
-bench also runs.
+model's own six-bit search runs on these parameters. The model bench
+prints model_range_db, the model's range in 0.5 dB steps with its own
+search, from these block simulations alone.
 
-The model is judged against a separate transient of the calibrated chain
-at the same corner: three copies of the analog top (core, the read unit's
-trim DAC at the code of the transistor calibration, mux and amplifier),
-each driven from its own port and reading its unit over its own window in
-2 dB steps. model_agreement_db is the worst difference over every point
-from the response at the lower end of the transistors' range up to the
-VOUT at which the chain's gain has fallen to half, with the model set to
-the transistor calibration's code and residual. model_range_db is the
-model's range in 0.5 dB steps with its own search. The cards of the last
-CI run are given below, with the codes and ranges of both searches.
+The model is judged on the range bench's own run at each corner. That
+bench makes the same block simulations, lets the whole IP calibrate with
+its logic and sweeps the input from -40 to +12 dBm in 2 dB steps, reading
+at each level the units that the hand-over can pick there (section 6).
+The Verilog-A model is then swept at the codes and centre bits that
+the logic chose, with its own zero level, which is the block-simulated
+untrimmed offset, LSB and centre step. Every level and unit that the
+transistors read is judged, compression included. Where either reading
+exceeds 8 mV the difference is taken in dB (model_agreement_db, at most
+0.5 dB). Where both lie at or below 8 mV it is taken in LSB of the trim
+DAC at the corner (model_agreement_low_lsb, at most a quarter of an LSB),
+because a ratio near zero means little. No transistor reading is
+corrected by anything taken from the model. The cards of the last CI run
+are given below, with the codes of the logic and of the model's search.
 
 .. include:: model_card.rst
 
-The search on the model can end one code away from the transistors'
-where the untrimmed offset of a nominal unit lies within a few microvolts
-of the comparator threshold. In the CI run of b85be42 both searches end on
-the same code at every corner, and the agreement is judged at the
-transistors' codes all the same. The model holds no
-frequency dependence other than the gate coupling, no settling and no
-noise, and its output limit is fitted to the DC chain, not to a unit
-driven past full scale.
+The search on the model can end one code away from the logic's where the
+untrimmed offset of a nominal unit lies within a few microvolts of the
+comparator threshold, and the agreement is judged at the logic's codes
+all the same. The model holds no frequency dependence other than the gate
+coupling, no settling and no noise, and its output limit is fitted to the
+DC chain, not to a unit driven past full scale.
 
 9. Records
 ==========

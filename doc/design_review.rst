@@ -109,7 +109,7 @@ The findings are listed in the table below, serious ones first.
        the output swing at 1.62 V, so the top 0.5 dB of each unit clips.
      - Minor
      - Gain near 4.5 for a 1.0 V span.
-     - range bench; detect bench
+     - range bench
 
 3. Review of the first cut
 ==========================
@@ -192,7 +192,7 @@ eased.
        the comparator's threshold), judged against an independent
        transient of the chain at the codes of the whole IP's own
        calibration.
-     - model bench, model_agreement_db at every corner
+     - model bench; model_agreement_db of the range bench at every corner
    * - R16
      - The model's 0.5 dB range assumed a residual of LSB/2 plus 3 mV of
        one sign on every unit, never used its trim terms, and was never
@@ -471,16 +471,20 @@ still open and stands in signoff/pending.
        from the transistor calibration, so the model's own residual is
        never judged.
      - Serious
-     - Open: the whole sweep is to be judged, in dB above 8 mV and in mV
-       below, at the model's own zero level.
-     - signoff/pending (model_check_sweep)
+     - The range bench judges the model on its own run at each corner,
+       at every level and unit that the transistors read from -40 to
+       +12 dBm: in dB where either reading exceeds 8 mV and in trim DAC
+       LSB where both lie at or below it, with the model at the codes
+       that the logic chose and at its own zero level.
+     - model_agreement_db, model_agreement_low_lsb (range bench)
    * - R34
      - The check's transistor readings are corrected by a gate sensitivity
        taken from the model's own fits.
      - Serious
-     - Open: each level is to be held until the gate's tail has settled,
-       with no correction.
-     - signoff/pending (model_check_sweep)
+     - No reading is corrected. The range bench's readings are judged as
+       read, averaged over the last 40 % of each level, which is 90 to
+       150 ns after a 2 dB step on the same unit.
+     - model_agreement_db, model_agreement_low_lsb (range bench)
    * - R35
      - CI took 35.5 minutes, because the swapped trim DAC reran 30 seeded
        cal runs and the divider slip reran the whole model bench.
@@ -488,7 +492,9 @@ still open and stands in signoff/pending.
      - The swapped trim DAC fails crossing_zero_error_mv (four nominal cal
        runs). The model bench is split: model prints the model's range
        from block simulations alone, in about 35 s at tt on the
-       capacitance-only extraction, and model_check the agreement.
+       capacitance-only extraction, and model_check the agreement. The
+       agreement has since moved into the range bench (R33), and
+       model_check is gone.
      - CI wall time on a clean clone (signoff/pending ci_time)
    * - R36
      - flatness_db read each frequency 90 to 150 ns after a change, inside
@@ -521,7 +527,9 @@ still open and stands in signoff/pending.
      - Nothing tests the comparator threshold, the check's readings, the
        search or the card extraction against known answers.
      - Minor
-     - Open.
+     - Open for the threshold, the search and the card extraction. The
+       agreement and the range bench's slopes, codes and deck have tests
+       with known answers (tests/test_model.py, tests/test_range.py).
      - signoff/pending (model_view)
    * - R40
      - range_db is judged on the nominal die only.
@@ -567,9 +575,10 @@ still open and stands in signoff/pending.
        nominal circuit at ff_hot, which is 2.24 dB at -24 dBm against the
        other bench's code.
      - Minor
-     - The fine step of R41 removes the step error. The model check is to
-       take each code from the calibration in its own run (open).
-     - signoff/pending (model_check_sweep)
+     - The fine step of R41 removes the step error. The range bench
+       judges the model at the codes that the logic chose in the bench's
+       own run, printed beside the model's own search.
+     - model_agreement_db (range bench)
 
 7. Review of the revised plan and the return-loss variant
 =========================================================
@@ -716,8 +725,10 @@ with its fix, which is in commit b85be42.
        minutes in the same run.
      - Minor
      - The detect bench's time-out is 60 minutes, as in
-       signoff/crossings.toml. The CI time is open against the 30
-       minutes it aims at.
+       signoff/crossings.toml. detect_slope is now read from the range
+       bench's own sweep, and the detect bench runs only in ``make
+       crossings``. The CI time is open against the 30 minutes it aims
+       at.
      - detect_slope; signoff/pending (ci_time)
 
 10. Found in the noise record of 438ace9

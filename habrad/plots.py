@@ -565,11 +565,11 @@ def number(value):
     return text.replace("e-0", "e-").replace("e+0", "e")
 
 
-def source_of(run, bench):
+def source_of(run, bench, figure=""):
     """Where a bench's circuit came from, read from its cells listing."""
     if bench == "model":
         return "model"
-    if bench == "model_check":
+    if bench == "range" and figure.startswith("agreement"):
         return "model against the extracted core"
     folder = Path(run) / "spec" / bench
     listings = sorted(folder.glob("*/cells.spice")) if folder.is_dir() else []
@@ -659,7 +659,7 @@ def characteristics(run, config):
         numbers = [value for _, value, _ in places]
         typical = [value for where, value, _ in places
                    if corner_of(where) == "tt"]
-        bench = spec["figure"].split(".")[0]
+        bench, _, figure = spec["figure"].partition(".")
         if benches.get(bench, {}).get("no_corners"):
             where = "no process corner"
         else:
@@ -669,7 +669,8 @@ def characteristics(run, config):
                      number(statistics.median(typical)) if typical else "",
                      number(max(numbers)), limit_text(spec),
                      spec.get("unit", places[0][2]), where,
-                     status.get(name, "not judged"), source_of(run, bench)))
+                     status.get(name, "not judged"),
+                     source_of(run, bench, figure)))
 
     header = ("Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Corners",
               "Status", "Source")

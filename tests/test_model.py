@@ -214,20 +214,47 @@ def test_card_rejects_a_bad_parameter():
 
 @pytest.mark.parametrize("first, second", [(1.10, 0.95), (0.95, 1.10)])
 def test_agreement_takes_the_worst_point(first, second):
-    transistor = {(0, -20.0): 0.10, (0, -18.0): 0.20, (1, -10.0): 0.005}
+    # two points above 8 mV in dB, two below it in LSB of 4 mV
+    transistor = {(0, -20.0): 0.10, (0, -18.0): 0.20, (1, -30.0): 0.002,
+                  (1, -32.0): -0.001}
     model_values = {(0, -20.0): 0.10 * first, (0, -18.0): 0.20 * second,
-                    (1, -10.0): 0.5}
-    error, unit_index, dbm = bench.agreement(transistor, model_values,
-                                             floor=0.01, ceiling=1.4)
+                    (1, -30.0): 0.002 + 0.4e-3 * first,
+                    (1, -32.0): -0.001 - 0.4e-3 * second}
+    result = bench.agreement(transistor, model_values, lsb=4e-3)
     worse = first if abs(math.log10(first)) > abs(math.log10(second)) \
         else second
-    assert error == pytest.approx(10 * math.log10(worse), rel=1e-9)
-    assert unit_index == 0
+    assert result.db == pytest.approx(10 * math.log10(worse), rel=1e-9)
+    assert result.db_at == ((0, -20.0) if worse == first else (0, -18.0))
+    assert abs(result.lsb) == pytest.approx(0.1 * max(first, second),
+                                            rel=1e-9)
+    assert result.lsb_at == ((1, -30.0) if first > second else (1, -32.0))
+    assert (result.db_points, result.lsb_points) == (2, 2)
+
+
+def test_agreement_judges_in_db_where_either_reading_is_large():
+    # 7 mV against 9 mV is judged in dB, not as half an LSB
+    result = bench.agreement({(0, -26.0): 7e-3, (0, -40.0): 0.0},
+                             {(0, -26.0): 9e-3, (0, -40.0): 1e-3}, lsb=4e-3)
+    assert result.db == pytest.approx(10 * math.log10(9 / 7), rel=1e-9)
+    assert result.lsb == pytest.approx(0.25, rel=1e-9)
 
 
 def test_agreement_fails_without_model_point():
     with pytest.raises(bench.BenchError, match="no point"):
-        bench.agreement({(0, -20.0): 0.1}, {}, floor=0.01, ceiling=1.4)
+        bench.agreement({(0, -20.0): 0.1}, {}, lsb=4e-3)
+
+
+def test_agreement_fails_without_a_ratio():
+    with pytest.raises(bench.BenchError, match="no ratio"):
+        bench.agreement({(0, -20.0): 0.1, (0, -40.0): 0.0},
+                        {(0, -20.0): -0.01, (0, -40.0): 0.0}, lsb=4e-3)
+
+
+def test_agreement_needs_both_sides():
+    with pytest.raises(bench.BenchError, match="lsb side"):
+        bench.agreement({(0, -20.0): 0.1}, {(0, -20.0): 0.1}, lsb=4e-3)
+    with pytest.raises(bench.BenchError, match="db side"):
+        bench.agreement({(0, -40.0): 0.0}, {(0, -40.0): 0.0}, lsb=4e-3)
 
 
 def test_composite_range_of_square_law():
@@ -305,7 +332,7 @@ CELLS = "".join(f".subckt {cell} A B\n.ends {cell}\n" for cell in
                 ("core", "trim_dac", "mux", "zero_amp", "comparator", "bias"))
 
 
-def run_bench(tmp_path, mode, cells=CELLS, arguments=()):
+def run_bench(tmp_path, mode, cells=CELLS, arguments=(), script="model.py"):
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "ngspice"
@@ -320,13 +347,13 @@ def run_bench(tmp_path, mode, cells=CELLS, arguments=()):
         SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
         SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     environment["PATH"] = f"{tools}:{environment['PATH']}"
-    return subprocess.run([sys.executable, "benches/model.py", *arguments],
+    return subprocess.run([sys.executable, f"benches/{script}", *arguments],
                           cwd=ROOT,
                           capture_output=True, text=True, timeout=120,
                           env=environment)
 
 
-@pytest.mark.parametrize("arguments", [(), ("--check",)])
+@pytest.mark.parametrize("script", ["model.py", "range.py"])
 @pytest.mark.parametrize("mode, message", [
     ("missing", "wrote no"),
     ("garbled", "op.raw"),
@@ -334,8 +361,8 @@ def run_bench(tmp_path, mode, cells=CELLS, arguments=()):
     ("crash", "exited with 1"),
     ("error", "no such vector"),
 ])
-def test_bench_fails_on_bad_output(tmp_path, mode, message, arguments):
-    result = run_bench(tmp_path, mode, arguments=arguments)
+def test_bench_fails_on_bad_output(tmp_path, mode, message, script):
+    result = run_bench(tmp_path, mode, script=script)
     assert result.returncode != 0
     assert message in result.stderr
     assert "agreement_db" not in result.stdout
@@ -349,8 +376,10 @@ def test_bench_fails_without_a_block(tmp_path):
     assert "no subcircuit comparator" in result.stderr
 
 
-def test_bench_refuses_an_unknown_argument(tmp_path):
-    result = run_bench(tmp_path, "missing", arguments=("--fast",))
+@pytest.mark.parametrize("script", ["model.py", "range.py"])
+def test_bench_refuses_an_unknown_argument(tmp_path, script):
+    result = run_bench(tmp_path, "missing", arguments=("--check",),
+                       script=script)
     assert result.returncode == 2
     assert "usage" in result.stderr
     assert "range_db" not in result.stdout

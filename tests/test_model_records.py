@@ -2,6 +2,8 @@
 # test_model_records.py    Model records: DAC table, draws and inputs
 # ============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -88,7 +90,7 @@ def test_record_commit(tmp_path):
 
 
 def test_card_table_needs_every_corner(tmp_path):
-    folder = tmp_path / "spec" / "model_check" / "tt"
+    folder = tmp_path / "spec" / "range" / "tt"
     folder.mkdir(parents=True)
     (folder / "model_card.txt").write_text(
         "".join(f"{name} 1.0\n" for name, *_ in records.CARD_ROWS))
@@ -98,13 +100,13 @@ def test_card_table_needs_every_corner(tmp_path):
 
 def test_card_table_scales_its_rows(tmp_path):
     for corner in records.CORNERS:
-        folder = tmp_path / "spec" / "model_check" / corner
+        folder = tmp_path / "spec" / "range" / corner
         folder.mkdir(parents=True)
         (folder / "model_card.txt").write_text(
             "".join(f"{name} 0.002\n" for name, *_ in records.CARD_ROWS))
     text = records.card_table(tmp_path, "test")
-    assert "Trim LSB at VOUT, codes 31 to 33     mV    2" in text
-    (tmp_path / "spec" / "model_check" / "tt" / "model_card.txt").write_text(
+    assert re.search(r"Trim LSB at VOUT, codes 31 to 33 +mV +2 ", text)
+    (tmp_path / "spec" / "range" / "tt" / "model_card.txt").write_text(
         "vb nan-ish\n")
     with pytest.raises(records.RecordError):
         records.card_table(tmp_path, "test")

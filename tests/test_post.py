@@ -34,9 +34,12 @@ def fresh(runs, bench, tmp_path, names):
 # Range
 # ----------------------------------------------------------------------------
 
+TAP_DB = [0.0, 8.0, 16.0]
+
+
 def test_range(runs, tmp_path):
     folder = fresh(runs, "range", tmp_path, ["range.raw"])
-    values = figures(run_post("range_post.py", folder))
+    values, _ = post.range_figures(folder, TAP_DB)
 
     # same curve and 2 dB grid as the synthetic square-law test
     assert values["range_db"] == 32.0
@@ -69,7 +72,7 @@ def test_range_reads_tap_nodes(runs, tmp_path):
     folder = tmp_path / "range"
     folder.mkdir()
     shutil.copy(runs / "range" / "range_taps.raw", folder / "range.raw")
-    assert figures(run_post("range_post.py", folder))["range_db"] == 34.0
+    assert post.range_figures(folder, TAP_DB)[0]["range_db"] == 34.0
 
 
 # ----------------------------------------------------------------------------
@@ -149,15 +152,18 @@ def failed(result, words):
     assert words in result.stderr
 
 
-@pytest.mark.parametrize("script", ["range_post.py", "detect_post.py",
-                                    "s11_post.py", "flat_post.py",
-                                    "drift_post.py"])
+@pytest.mark.parametrize("script", ["detect_post.py", "s11_post.py",
+                                    "flat_post.py", "drift_post.py"])
 def test_missing_raw_fails(tmp_path, script):
     failed(run_post(script, tmp_path, SIGNOFF_VDD="1.8"), "raw")
 
 
+def test_range_fails_without_its_raw(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        post.range_figures(tmp_path, TAP_DB)
+
+
 @pytest.mark.parametrize("bench, name, script", [
-    ("range", "range.raw", "range_post.py"),
     ("detect", "detect.raw", "detect_post.py"),
     ("flat", "flat.raw", "flat_post.py"),
     ("s11", "s11_1000.raw", "s11_post.py"),
@@ -169,8 +175,16 @@ def test_truncated_raw_fails(runs, tmp_path, bench, name, script):
     failed(run_post(script, folder, SIGNOFF_VDD="1.8"), "truncated")
 
 
+def test_range_fails_on_a_truncated_raw(runs, tmp_path):
+    folder = fresh(runs, "range", tmp_path, ["range.raw"])
+    path = folder / "range.raw"
+    path.write_bytes(path.read_bytes()[:-64])
+    with pytest.raises(ValueError, match="truncated"):
+        post.range_figures(folder, TAP_DB)
+
+
 def test_unset_run_folder_fails(runs):
-    result = run_post("range_post.py", runs / "range", SIGNOFF_DIR="")
+    result = run_post("detect_post.py", runs / "detect", SIGNOFF_DIR="")
     failed(result, "SIGNOFF_DIR")
 
 
