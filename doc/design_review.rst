@@ -765,3 +765,34 @@ table lists what it found, with its fix, which is in commit 6ed218a.
      - noise bench (early_decision_noise_mv, printed); logic bench;
        cal_time_us; ``make noise`` (doc/noise.rst, bbdb7e6: 5.16, 4.42
        and 4.08 mV at worst at tt, ss_cold and ff_hot)
+
+11. Found in the project's CI run of 4422d38
+============================================
+
+The project's CI run of 4422d38 failed in the lock check of every
+configuration. The table below lists the cause with its fix, which is in
+commit e3a9ef7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C7
+     - signoff/habrad.limits.toml no longer matched the shared lock, which
+       reads detect_slope_tt and detect_slope from the range bench's
+       slope_db_per_db and model_agreement_db from its agreement_db. The
+       clean-clone runs before it had no shared lock beside them, so
+       their lock checks were not applicable and passed nothing.
+     - Serious
+     - The lock is copied again. The range bench prints the slope and
+       judges the model on its own sweep at the codes that the logic
+       chose, and the detect and model_check benches leave
+       signoff/habrad.toml. The clean-clone run of the landing is made
+       beside the shared lock, so that its lock checks run.
+     - lock check of ``signoff run``; detect_slope, model_agreement_db,
+       model_agreement_low_lsb

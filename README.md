@@ -26,19 +26,21 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 ## 1. Results
 
 Every figure in the table below comes from one run: `bash .ci/run` with
-an empty HOME on a clean clone of commit 6ed218a, which ran `signoff run`
+an empty HOME on a clean clone of commit e3a9ef7, which ran `signoff run`
 on signoff/habrad.toml, signoff/core.toml and signoff/crossings.toml and
-took 73 minutes on 8 cores with the machine to itself. signoff/habrad.toml
+took 53 minutes on 8 cores with the machine to itself. signoff/habrad.toml
 judges its rows at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, low), with seeds 1 to 10 for
-the mismatch rows, and ended in SIGNOFF PASS (26 of 26 rows, 2 of 2
+the mismatch rows, and ended in SIGNOFF PASS (27 of 27 rows, 2 of 2
 planted faults). signoff/crossings.toml ended in SIGNOFF PASS (8 of 8
 rows, 1 of 1 planted fault). signoff/core.toml ended in SIGNOFF OPEN, with
-only core_s11_db open for its listed reason (section 4). The same run on
-a clean clone of c8e97d0, whose circuits and logic are those of 6ed218a,
-took 77 minutes, ended in the same three verdicts and wrote the same
-value for every row of the three configurations; doc/characteristics.rst
-is taken from it. In every run the
+only core_s11_db open for its listed reason (section 4). That clone had
+no shared lock beside it, so its lock checks did not run; `signoff lock`
+on the same files passes. doc/characteristics.rst and doc/model_card.rst
+are taken from this run. The earlier runs of 6ed218a and c8e97d0 wrote the
+same value for every row that they share with it, apart from the slope
+and the model's agreement, which the range bench now reads from its own
+sweep, as told below. In every run the
 core is its Magic extraction with resistance, and the bias, trim DACs, mux,
 amplifier and comparator are schematics with estimated wire loads. Every
 whole-IP figure is the circuit with the calibration logic running in
@@ -82,8 +84,9 @@ list those misses and their fixes.
 | S11, 0.4 to 2.5 GHz, extracted core | at most -10 | -18.95 | -18.64 (ff_hot) | dB |
 | Response change, 0.5 to 2.5 GHz | at most 1.5 | 0.971 | 1.091 (ss_cold) | dB |
 | Supply current, 1.8 V, 27 C | at most 0.7 | 0.455 | 0.456 (ss_cold models at 27 C, 1.8 V) | mA |
-| Slope about mid-range, worst unit | 0.9 to 1.1 | 0.996 | 0.971 (ss_cold) | dB/dB |
-| Model against a transient of the calibrated chain | at most 0.5 | 0.146 | 0.146 (tt) | dB |
+| Slope about mid-range, worst unit | 0.9 to 1.1 | 0.996 | 0.972 (ss_cold) | dB/dB |
+| Model against the calibrated sweep, readings above 8 mV | at most 0.5 | 0.135 | 0.135 (tt) | dB |
+| Model against the calibrated sweep, readings of 8 mV and below | at most 0.25 | 0.042 | 0.052 (ss_cold) | LSB |
 | Model input range, 0.5 dB steps | at least 28 | 41 | 41 (tt and ff_hot; 42 at ss_cold) | dB |
 | Mid-range change, -40 to 105 C (stretch) | at most 0.5 | 1.41 | 1.47 (ss_cold) | dB |
 | Decision noise at the comparator, nine strobes | at most 1.0 | 0.878 | 0.885 (ss_cold) | mV |
@@ -94,8 +97,8 @@ list those misses and their fixes.
 | Comparator offset, mean and three sigma | -2.1 to 2.1 | -1.58 to 1.23 | same (tt, 10 samples) | mV |
 | Comparator resolve time at 0.5 and 1 mV | at most 25 | 1.4 | 5.09 (ss_cold) | ns |
 
-The rows from decision noise down are the project's own, not rows of the
-specification: the noise, trim DAC and comparator rows are targets of the
+The agreement at 8 mV and below and the rows from decision noise down are
+the project's own, not rows of the specification: the noise, trim DAC and comparator rows are targets of the
 residual budget (doc/design_review.rst section 5), and the settling row
 holds the range bench's read delay. The trim DAC LSB at the largest-LSB
 crossing comes from signoff/crossings.toml. In the same run the drawn core
@@ -116,15 +119,18 @@ the gate coupling by AC, an EKV drain current fitted to a DC sweep of the
 excited device, the load, gain and swing of the chain from a DC current
 drawn from OUTN, the trim DAC at its codes and the comparator's threshold.
 The model bench prints the model's range in 0.5 dB steps from those block
-simulations and the model's own search. The model check then runs the
-whole IP's own calibration and a transient of the calibrated chain (three
-copies of the analog top, each reading one unit over its own window in
-2 dB steps), and judges the model at the transistors' codes. In the CI run
-of 6ed218a the search on the model ends on the transistors' code of unit 0
-at every corner (29, 30 and 28 at tt, ss_cold and ff_hot). In 2 dB steps
-the check reads 40, 38 and 40 dB against the model's 40, 42 and 40 dB,
-where at ss_cold the transistors' range starts at the check's first
-level, -30 dBm. The planted divider slip took model_range_db to 21 to
+simulations and the model's own search. The range bench makes the same
+block simulations in its own run, lets the whole IP calibrate with its
+logic, sweeps the input from -40 to +12 dBm in 2 dB steps and judges the
+model, swept at the codes that the logic chose and at its own zero level,
+against every reading: in dB where either reading exceeds 8 mV and in
+trim DAC LSB where both lie at or below it. In the CI run of e3a9ef7
+the logic and the model's search end on the same code of every unit at
+every corner (29, 30 and 28 at tt, ss_cold and ff_hot). The model reads
+low by 0.135, 0.132 and 0.058 dB at worst over 30, 31 and 29 readings
+above 8 mV, and lies within 0.042, 0.052 and 0.016 LSB over 7, 6 and 8
+readings at or below it.
+The planted divider slip took model_range_db to 21 to
 24 dB, and the planted swapped trim DAC took crossing_zero_error_mv to
 108 to 164 mV at its four crossings.
 
@@ -210,23 +216,24 @@ items are the following.
 
 - signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
   core's resistance extraction (-18.95 dB at tt and -18.64 dB at ff_hot in
-  the CI run of 6ed218a), but signoff counts it as met on the schematic
+  the CI run of e3a9ef7), but signoff counts it as met on the schematic
   only, since the bench's loads have no layout. DRC, LVS, extraction, the
   divider rows and the planted layout fault pass.
 - The untrimmed error (stretch, 7.9 to 82.0 mV) is out of reach by area,
   as the datasheet's section 7.4 shows; the trim removes it.
 - The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 73 and 77 minutes (6ed218a and c8e97d0) against the 30 it aims at. The range bench on the
-  core's resistance extraction took 47 to 52 minutes a corner in that run,
-  and the model check runs three calibrated chains a corner.
+- CI took 53 minutes (e3a9ef7) against the 30 it aims at. The range bench
+  on the core's resistance extraction took 45 to 49 minutes a corner in
+  that run, most of it in one ngspice process a corner, and the
+  core-minute budget is not yet written down against measured times.
 - The carrier, band and model records of section 1 predate the circuits
   of b85be42 and the three-strobe decisions of the first four bits; the
   crossings, mismatch and noise records are of the present circuits.
 - The change onto a unit driven past its full scale creeps at the rail
   for 282 ns at tt; the settle bench prints it and no row judges it.
-- The model check's whole sweep, the model view's per-corner cards and
-  tests, and the return-loss variant habrad_vswr are not built yet. The
+- The model view's per-corner cards and tests, and the return-loss
+  variant habrad_vswr are not built yet. The
   votes would take the variant's calibration to 23 us, over its 15 us.
 
 ## 5. Contents
