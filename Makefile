@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM    := build/cosim/habrad_cal.vvp
 SIM_RUN  := build/signoff/habrad.sim.range/spec/range/tt
 
-.PHONY: all cosim layout install test sim crossings mismatch carrier band noise records plots check clean
+.PHONY: all cosim layout install test sim crossings mismatch carrier band noise records plots minutes check clean
 
 all: cosim
 
@@ -196,6 +196,12 @@ plots: install
 	$(PYTHON) -m habrad.model_records card $(PLOT_RUN) --commit "$(COMMIT)" \
 		> build/model_card.rst
 	cp build/model_card.rst doc/model_card.rst
+
+# Process minutes of each bench, from the build folder of a make check run
+minutes: install
+	$(PYTHON) -m habrad.run_minutes build/signoff --commit "$(COMMIT)" \
+		> build/run_minutes.rst
+	cp build/run_minutes.rst doc/run_minutes.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -247,7 +247,7 @@ clean-clone CI run of 6ed218a those rows give a trimmed error of 0.55 to
 1.36 mV without mismatch, a loop phase margin of 73.1 degrees at least, a
 loop gain of 44.0 dB at least, a trim DAC LSB of 4.88 mV (5.04 mV at worst
 over 10 samples) at ff, 105 C, 1.98 V with resistors high, and a
-preamplifier gain of 12.9 at least. ``make crossings`` on commit e62b34b,
+preamplifier gain of 12.9 at least. ``make crossings`` on commit 4f01a9f,
 with the present circuits and logic, wrote doc/crossings.rst with every
 bench at the five crossings, on the core's resistance extraction and
 without mismatch. Its figures are given in the table below.

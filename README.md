@@ -35,8 +35,9 @@ the mismatch rows, and ended in SIGNOFF PASS (27 of 27 rows, 2 of 2
 planted faults). signoff/crossings.toml ended in SIGNOFF PASS (8 of 8
 rows, 1 of 1 planted fault). signoff/core.toml ended in SIGNOFF OPEN, with
 only core_s11_db open for its listed reason (section 4). That clone had
-no shared lock beside it, so its lock checks did not run; `signoff lock`
-on the same files passes. doc/characteristics.rst and doc/model_card.rst
+no shared lock beside it, so its lock checks did not run. The clean-clone
+run of 4f01a9f, made beside the shared lock, took 50 minutes, passed its
+lock checks and wrote the same value for every row. doc/characteristics.rst and doc/model_card.rst
 are taken from this run. The earlier runs of 6ed218a and c8e97d0 wrote the
 same value for every row that they share with it, apart from the slope
 and the model's agreement, which the range bench now reads from its own
@@ -139,15 +140,16 @@ command and the commit that made it.
 
 | Record | Target | Commit | What it holds |
 |---|---|---|---|
-| doc/crossings.rst | `make crossings` | e62b34b | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
+| doc/crossings.rst | `make crossings` | 4f01a9f | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
 | doc/mismatch.rst | `make mismatch` | bbdb7e6 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
 | doc/noise.rst | `make noise` | bbdb7e6 | the cal bench with seeded noise sources, sized by the noise bench, on 40 samples of draw 2 at tt, ss_cold and ff_hot |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
-doc/crossings.rst was made on e62b34b, the present circuits and logic,
-with the machine to itself. At its five crossings the trimmed error is 0.55 to 1.36 mV and
+doc/crossings.rst was made on 4f01a9f, with the machine to itself, and
+every figure equals the record of e62b34b, whose circuits and logic are
+the same. At its five crossings the trimmed error is 0.55 to 1.36 mV and
 the detect bench's slope 0.971 to 0.988. doc/mismatch.rst was made on
 bbdb7e6, whose circuits and logic are those of 6ed218a, with the machine
 to itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
@@ -225,8 +227,8 @@ items are the following.
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
 - CI took 53 minutes (e3a9ef7) against the 30 it aims at. The range bench
   on the core's resistance extraction took 45 to 49 minutes a corner in
-  that run, most of it in one ngspice process a corner, and the
-  core-minute budget is not yet written down against measured times.
+  that run, in one ngspice process a corner. doc/ci_time.rst gives each
+  bench's measured minutes against the budget, 437 against 315.
 - The carrier, band and model records of section 1 predate the circuits
   of b85be42 and the three-strobe decisions of the first four bits; the
   crossings, mismatch and noise records are of the present circuits.
@@ -246,7 +248,7 @@ The folders are listed in the table below.
 | layout/ | klayout.db script of the core and its plot |
 | rtl/ | calibration logic |
 | benches/ | ngspice testbenches, their post scripts and the logic benches |
-| habrad/ | raw reader, staircase reader, hand-over, conformance fit, S11, the model's Python mirror, run records, model records and datasheet plots |
+| habrad/ | raw reader, staircase reader, hand-over, conformance fit, S11, the model's Python mirror, run records, model records, run minutes and datasheet plots |
 | model/ | Verilog-A unit model |
 | flow/ | OpenROAD flow settings for the logic |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
