@@ -796,3 +796,29 @@ commit e3a9ef7.
        beside the shared lock, so that its lock checks run.
      - lock check of ``signoff run``; detect_slope, model_agreement_db,
        model_agreement_low_lsb
+
+12. Found in a run outside the project on 1dd3a07
+=================================================
+
+A run of the kit's rules on a clean checkout of 1dd3a07, outside the
+project's CI, reported one rule that signoff's DRC does not check. The
+table below lists it with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C8
+     - licon.15 (npc encloses a poly contact by 0.1 um) failed six times,
+       at the end contacts of the termination's three tap bands, where
+       the nitride cut ended 0.065 um past the licon column.
+     - Serious
+     - The nitride cut of each contact band is drawn from its licon
+       array grown by 0.1 um
+       (doc/failures/layout_band_contact_npc_enclosure.rst).
+     - tests/test_layout.py

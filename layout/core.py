@@ -121,6 +121,8 @@ class Canvas:
             for j in range(ny):
                 self.box(cut, x0 + i * pitch, y0 + j * pitch,
                          x0 + i * pitch + size, y0 + j * pitch + size)
+        # the array's outline, for layers drawn round the cuts
+        return (x0, y0, x0 + (nx - 1) * pitch + size, y0 + (ny - 1) * pitch + size)
 
     def stack(self, bottom, top, x1, y1, x2, y2):
         """Metal pads on every layer from bottom to top, with their cuts."""
@@ -299,10 +301,10 @@ def termination(c, x0, y_top):
         height = max(heights[max(k - 1, 0)], heights[min(k, 3)])
         y1 = y_top - height
         c.box("poly", x, y1, x + width, y_top)
-        c.cuts("licon", x + 0.1, y1 + 0.1, x + width - 0.1, y_top - 0.1)
-        # npc keeps 0.1 um round the cuts, past the band's edges
-        margin = min(0.1, (width - 0.37) / 2)
-        c.box("npc", x + margin, y1 + 0.1, x + width - margin, y_top - 0.1)
+        cut = c.cuts("licon", x + 0.1, y1 + 0.1, x + width - 0.1, y_top - 0.1)
+        # npc encloses the cuts by 0.1 um on every side (licon.15); on a
+        # 0.33 um tap band that runs 0.02 um past its edges onto the bodies
+        c.box("npc", cut[0] - 0.1, cut[1] - 0.1, cut[2] + 0.1, cut[3] + 0.1)
         c.box("li", x, y1, x + width, y_top)
         c.cuts("mcon", x, y1, x + width, y_top)
         pad = c.box("met1", x, y1, x + width, y_top)

@@ -13,6 +13,8 @@ own x and never reached the star.
 
 Fix
 ---
-The nitride cut keeps 0.1 um round the single licon column and runs
-0.02 um past the band's edges onto the bodies, and the strap's horizontal
-leg starts at the star. The rerun passed DRC and LVS.
+The nitride cut is 0.37 um wide across each band, running 0.02 um past
+its edges onto the bodies, and the strap's horizontal leg starts at the
+star. The rerun passed DRC and LVS. Along the band the cut still ended
+0.065 um past the contacts, short of licon.15, which the kit's KLayout
+deck does not check (layout_band_contact_npc_enclosure.rst).

@@ -106,7 +106,10 @@ crossing comes from signoff/crossings.toml. In the same run the drawn core
 (50,085 um2) passed DRC and LVS, the planted layout fault failed LVS, and
 on the core's resistance extraction the divider read 49.99 ohm at tt and
 every tap within 0.041 dB of its nominal ratio at tt, ss_cold and ff_hot.
-The planted divider slip and swapped trim DAC were caught. At the
+The kit's KLayout deck, which that DRC runs, has no licon.15 (npc
+enclosing every poly contact by 0.1 um), so tests/test_layout.py checks
+it on the drawn core in every CI run. The planted divider slip and
+swapped trim DAC were caught. At the
 crossings of signoff/crossings.toml the trimmed error is 1.36 mV at worst
 and the loop phase margin 73.1 degrees at least. The calibrated range
 spans -28 to +12 dBm at tt and ff_hot and -32 to +8 dBm at ss_cold. After
