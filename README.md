@@ -228,9 +228,9 @@ items are the following.
   as the datasheet's section 7.4 shows; the trim removes it.
 - The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 53 minutes (e3a9ef7) against the 30 it aims at. The range bench
-  on the core's resistance extraction took 45 to 49 minutes a corner in
-  that run, in one ngspice process a corner. doc/ci_time.rst gives each
+- CI took 53 minutes (e3a9ef7) and 58 minutes (f4ac905) against the 30
+  it aims at. The range bench on the core's resistance extraction took 45
+  to 49 minutes a corner in the run of e3a9ef7, in one ngspice process a corner. doc/ci_time.rst gives each
   bench's measured minutes against the budget, 437 against 315.
 - The carrier, band and model records of section 1 predate the circuits
   of b85be42 and the three-strobe decisions of the first four bits; the
