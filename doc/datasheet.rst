@@ -247,7 +247,7 @@ clean-clone CI run of 6ed218a those rows give a trimmed error of 0.55 to
 1.36 mV without mismatch, a loop phase margin of 73.1 degrees at least, a
 loop gain of 44.0 dB at least, a trim DAC LSB of 4.88 mV (5.04 mV at worst
 over 10 samples) at ff, 105 C, 1.98 V with resistors high, and a
-preamplifier gain of 12.9 at least. ``make crossings`` on commit 4f01a9f,
+preamplifier gain of 12.9 at least. ``make crossings`` on commit bb2a4b8,
 with the present circuits and logic, wrote doc/crossings.rst with every
 bench at the five crossings, on the core's resistance extraction and
 without mismatch. Its figures are given in the table below.
@@ -294,7 +294,7 @@ without mismatch. Its figures are given in the table below.
      - 16.0
 
 On 40 samples of a second mismatch draw (``make mismatch``, commit
-bbdb7e6, whose circuits and logic are those of 6ed218a) the worst
+bb2a4b8, every figure equal to its record on bbdb7e6) the worst
 trimmed error is
 3.00 mV at tt, 3.09 mV at ss_cold, 2.84 mV at ff_hot and 3.76 mV at ff,
 105 C, 1.98 V with resistors high, so no unit of the 120 a corner exceeds
@@ -600,7 +600,7 @@ threshold as its trial was, so the first four bits are voted too
 
 The untrimmed zero-level error is reported against the 8 mV of the trimmed
 limit as a stretch row, and it is out of reach by design area. Over the 40
-samples of ``make mismatch`` at commit bbdb7e6 the sigma of unit 0's
+samples of ``make mismatch`` at commit bb2a4b8 the sigma of unit 0's
 untrimmed error at VOUT is 21.8 mV at tt, 25.3 mV at ss_cold and 19.2 mV
 at ff_hot.
 A volt at the excited gate moves VOUT by 28.0, 34.3 and 22.9 V/V (gain times

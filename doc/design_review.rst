@@ -330,7 +330,7 @@ residual therefore lies between the centre step less the worst step, and
 the centre step, each in LSB, widened on both sides by the comparator's
 threshold and by the decision noise. The terms below are the worst of
 ``make mismatch`` on commit bbdb7e6, whose circuits and logic are those
-of 6ed218a (40 samples of draw 2 at tt, ss_cold and ff_hot, and at ff,
+of 6ed218a, and remade with the same figures on bb2a4b8 (40 samples of draw 2 at tt, ss_cold and ff_hot, and at ff,
 105 C, 1.98 V with resistors high, the crossing with the largest LSB),
 which runs the trim_dac, comparator and cal benches on the same samples,
 and of the noise bench in ``make noise`` on the same commit.

@@ -143,19 +143,20 @@ command and the commit that made it.
 
 | Record | Target | Commit | What it holds |
 |---|---|---|---|
-| doc/crossings.rst | `make crossings` | 4f01a9f | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
-| doc/mismatch.rst | `make mismatch` | bbdb7e6 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
+| doc/crossings.rst | `make crossings` | bb2a4b8 | cal, loop, s11, comparator, trim DAC and detect benches at the five crossings, without mismatch |
+| doc/mismatch.rst | `make mismatch` | bb2a4b8 | cal, trim DAC and comparator benches on 40 samples of draw 2 at tt, ss_cold and ff_hot, and cal and trim DAC at ff, 105 C, 1.98 V with resistors high |
 | doc/carrier.rst | `make carrier` | 39adbc9 | calibration under a steady 1 GHz carrier of -40 to -20 dBm at tt |
 | doc/band.rst | `make band` | 8bd3f2a | range at 0.5, 1 and 2.5 GHz at every corner, with the margin at each end |
 | doc/noise.rst | `make noise` | bbdb7e6 | the cal bench with seeded noise sources, sized by the noise bench, on 40 samples of draw 2 at tt, ss_cold and ff_hot |
 | doc/model_records.rst | `make records` | 92378c8 | the model's transfer curve at every corner and at -40, 27 and 105 C, its range from 0.4 to 2.5 GHz, and the zero-level error over 1,000 draws a corner |
 
-doc/crossings.rst was made on 4f01a9f, with the machine to itself, and
-every figure equals the record of e62b34b, whose circuits and logic are
-the same. At its five crossings the trimmed error is 0.55 to 1.36 mV and
+doc/crossings.rst was made on bb2a4b8, with the machine to itself, and
+every figure equals the records of 4f01a9f and e62b34b, whose circuits and
+logic are the same; bb2a4b8 differs from them only in the nitride cut of
+the drawn tap bands. At its five crossings the trimmed error is 0.55 to 1.36 mV and
 the detect bench's slope 0.971 to 0.988. doc/mismatch.rst was made on
-bbdb7e6, whose circuits and logic are those of 6ed218a, with the machine
-to itself. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
+bb2a4b8, with the machine to itself, and every figure equals the record
+of bbdb7e6, whose circuits and logic are those of 6ed218a. On its 40 samples the worst unit's trimmed error is 3.00, 3.09
 and 2.84 mV at tt, ss_cold and ff_hot and 3.76 mV at the largest-LSB
 crossing, where the LSB spans 4.00 to 5.38 mV against the 6.0 mV target;
 the trim sigma ratio is 0.166 to 0.192. Those transients are noiseless,
