@@ -5,7 +5,8 @@ CI aims at 30 minutes on 8 cores. The clean-clone CI run of e3a9ef7, with
 the machine to itself, took 53 minutes, and the run of 4f01a9f, with the
 same benches, took 50 minutes. The run of f4ac905, whose only change to
 a circuit is the nitride cut of the core's drawn tap bands, took 58
-minutes. ci_time stays in signoff/pending until a
+minutes, and the run of 432785d 47 minutes (doc/run_minutes.rst gives
+its process minutes, 380 in all). ci_time stays in signoff/pending until a
 run meets 30 minutes.
 
 The budget of the Habrad architecture (section 9) is compared below with

@@ -26,19 +26,20 @@ CLK, RST_N, SEL[1:0] --> habrad_cal (SystemVerilog) --> TRIM, CENTRE, MUX, STROB
 ## 1. Results
 
 Every figure in the table below comes from one run: `bash .ci/run` with
-an empty HOME on a clean clone of commit e3a9ef7, which ran `signoff run`
-on signoff/habrad.toml, signoff/core.toml and signoff/crossings.toml and
-took 53 minutes on 8 cores with the machine to itself. signoff/habrad.toml
+an empty HOME on a clean clone of commit 432785d, beside the shared lock,
+which ran `signoff run` on signoff/habrad.toml, signoff/core.toml and
+signoff/crossings.toml and took 47 minutes on 8 cores with the machine to
+itself. signoff/habrad.toml
 judges its rows at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, low), with seeds 1 to 10 for
 the mismatch rows, and ended in SIGNOFF PASS (27 of 27 rows, 2 of 2
 planted faults). signoff/crossings.toml ended in SIGNOFF PASS (8 of 8
 rows, 1 of 1 planted fault). signoff/core.toml ended in SIGNOFF OPEN, with
-only core_s11_db open for its listed reason (section 4). That clone had
-no shared lock beside it, so its lock checks did not run. The clean-clone
-run of 4f01a9f, made beside the shared lock, took 50 minutes, passed its
-lock checks and wrote the same value for every row. doc/characteristics.rst and doc/model_card.rst
-are taken from this run. The earlier runs of 6ed218a and c8e97d0 wrote the
+only core_s11_db open for its listed reason (section 4). Every lock check
+passed. The clean-clone runs of e3a9ef7 and 4f01a9f gave the same minimum,
+typical and maximum for every row. doc/characteristics.rst,
+doc/model_card.rst, doc/run_minutes.rst and the plots that `make plots`
+draws from a CI run are taken from the run of 432785d. The earlier runs of 6ed218a and c8e97d0 wrote the
 same value for every row that they share with it, apart from the slope
 and the model's agreement, which the range bench now reads from its own
 sweep, as told below. In every run the
@@ -128,7 +129,7 @@ block simulations in its own run, lets the whole IP calibrate with its
 logic, sweeps the input from -40 to +12 dBm in 2 dB steps and judges the
 model, swept at the codes that the logic chose and at its own zero level,
 against every reading: in dB where either reading exceeds 8 mV and in
-trim DAC LSB where both lie at or below it. In the CI run of e3a9ef7
+trim DAC LSB where both lie at or below it. In the CI run of 432785d
 the logic and the model's search end on the same code of every unit at
 every corner (29, 30 and 28 at tt, ss_cold and ff_hot). The model reads
 low by 0.135, 0.132 and 0.058 dB at worst over 30, 31 and 29 readings
@@ -222,16 +223,17 @@ items are the following.
 
 - signoff/core.toml ends in SIGNOFF OPEN. Its core_s11_db row simulates the
   core's resistance extraction (-18.95 dB at tt and -18.64 dB at ff_hot in
-  the CI run of e3a9ef7), but signoff counts it as met on the schematic
+  the CI run of 432785d), but signoff counts it as met on the schematic
   only, since the bench's loads have no layout. DRC, LVS, extraction, the
   divider rows and the planted layout fault pass.
 - The untrimmed error (stretch, 7.9 to 82.0 mV) is out of reach by area,
   as the datasheet's section 7.4 shows; the trim removes it.
 - The temperature drift (stretch, 1.28 to 1.47 dB) is unmet after three
   recorded attempts (doc/failures/temperature_drift_attempt_1 to 3).
-- CI took 53 minutes (e3a9ef7) and 58 minutes (f4ac905) against the 30
-  it aims at. The range bench on the core's resistance extraction took 45
-  to 49 minutes a corner in the run of e3a9ef7, in one ngspice process a corner. doc/ci_time.rst gives each
+- CI took 53, 58 and 47 minutes (e3a9ef7, f4ac905 and 432785d) against
+  the 30 it aims at. The range bench on the core's resistance extraction
+  took 45 to 49 minutes a corner in the run of e3a9ef7, in one ngspice
+  process a corner. doc/ci_time.rst gives each
   bench's measured minutes against the budget, 437 against 315.
 - The carrier, band and model records of section 1 predate the circuits
   of b85be42 and the three-strobe decisions of the first four bits; the
